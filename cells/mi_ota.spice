@@ -8,24 +8,30 @@
 *------------------------------------------------------------------------
 * Bias input and PMOS current sources
 *------------------------------------------------------------------------
-XM13    xp13 ib vdd vdd         sg13_lv_pmos  w=4u l=8u ng=1          as=1.36p ad=1.36p ps=8.68u pd=8.68u                            $ ib diode; 32 um2 for flicker noise, long for a saturated top device at ff
-XM13c   ib ib xp13 vdd          sg13_lv_pmos  w=10u l=1u ng=1         as=3.4p ad=3.4p ps=20.68u pd=20.68u                            $ S ratio 20 puts 3 UT across XM13
-XM7     xp7 ib vdd vdd          sg13_lv_pmos  w=4u l=8u ng=1          as=1.36p ad=1.36p ps=8.68u pd=8.68u                            $ source for M1, copy of XM13; its flicker noise reaches the output unshared
-XM7c    s1 ib xp7 vdd           sg13_lv_pmos  w=10u l=1u ng=1         as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ S ratio 20 over XM7, as XM13c
-XM8     xp8 ib vdd vdd          sg13_lv_pmos  w=4u l=8u ng=1          as=1.36p ad=1.36p ps=8.68u pd=8.68u                            $ source for M2
-XM8c    s2 ib xp8 vdd           sg13_lv_pmos  w=10u l=1u ng=1         as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ as XM7c
-XM16    xp16 ib vdd vdd         sg13_lv_pmos  w=1u l=8u ng=1          as=0.34p ad=0.34p ps=2.68u pd=2.68u                            $ about Iset/4 for the XMa5 booster
-XM16c   g5 ib xp16 vdd          sg13_lv_pmos  w=2.5u l=1u ng=1        as=0.85p ad=0.85p ps=5.68u pd=5.68u  $ S ratio 20 over XM16, as XM13c
-XM17    xp17 ib vdd vdd         sg13_lv_pmos  w=1u l=8u ng=1          as=0.34p ad=0.34p ps=2.68u pd=2.68u                            $ about Iset/4 for the XMa6 booster
-XM17c   g6 ib xp17 vdd          sg13_lv_pmos  w=2.5u l=1u ng=1        as=0.85p ad=0.85p ps=5.68u pd=5.68u  $ as XM16c
+XM13    xp13 ib vdd vdd         sg13_lv_pmos  w=16u l=8u ng=4         as=4.24p ad=3.04p ps=26.12u pd=17.52u                          $ ib diode; 128 um2, W/L 2, so that XM7 against XM8 copies within 0.9 % (1 sigma)
+XM13c   ib ib xp13 vdd          sg13_lv_pmos  w=40u l=1u ng=4         as=10.6p ad=7.6p ps=62.12u pd=41.52u                           $ S ratio 20 puts 3 UT across XM13
+XM7     xp7 ib vdd vdd          sg13_lv_pmos  w=16u l=8u ng=4         as=4.24p ad=3.04p ps=26.12u pd=17.52u                          $ source for M1, copy of XM13; its flicker noise reaches the output unshared
+XM7c    s1 ib xp7 vdd           sg13_lv_pmos  w=40u l=1u ng=4         as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ S ratio 20 over XM7, as XM13c
+XM8     xp8 ib vdd vdd          sg13_lv_pmos  w=16u l=8u ng=4         as=4.24p ad=3.04p ps=26.12u pd=17.52u                          $ source for M2
+XM8c    s2 ib xp8 vdd           sg13_lv_pmos  w=40u l=1u ng=4         as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ as XM7c
+XM16    xp16 ib vdd vdd         sg13_lv_pmos  w=4u l=8u ng=1          as=1.36p ad=1.36p ps=8.68u pd=8.68u                            $ Iset/4 for the XMa5 booster
+XM16c   g5 ib xp16 vdd          sg13_lv_pmos  w=10u l=1u ng=1         as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ S ratio 20 over XM16, as XM13c
+XM17    xp17 ib vdd vdd         sg13_lv_pmos  w=4u l=8u ng=1          as=1.36p ad=1.36p ps=8.68u pd=8.68u                            $ Iset/4 for the XMa6 booster
+XM17c   g6 ib xp17 vdd          sg13_lv_pmos  w=10u l=1u ng=1         as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ as XM16c
 
 *------------------------------------------------------------------------
 * Bulk-driven input pair
 *------------------------------------------------------------------------
-XM1     d1 vbg s1 wp            sg13_lv_pmos  w=8u l=0.5u ng=2        as=2.72p ad=1.52p ps=17.36u pd=8.76u                           $ S = 16, IC near 0.1 at 100 nA; 4 um2 against flicker noise, drain kept small as it leaks into wp
-XM2     d2 vbg s2 wn            sg13_lv_pmos  w=8u l=0.5u ng=2        as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ as XM1, in its own well wn
-XM11    mid vbg s1 wp           sg13_lv_pmos  w=4u l=0.5u ng=1        as=1.36p ad=1.36p ps=8.68u pd=8.68u                            $ m = 0.5
-XM12    mid vbg s2 wn           sg13_lv_pmos  w=4u l=0.5u ng=1        as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as XM11
+* Each side is split in two halves in wells of their own, placed A B B A
+* with identical straps, so that wp and wn carry equal well perimeters.
+XM1a    d1 vbg s1 wp            sg13_lv_pmos  w=4u l=0.5u ng=1        as=1.36p ad=1.36p ps=8.68u pd=8.68u                            $ half of M1: S = 16 a side, IC near 0.1 at 100 nA; short, as gate area loads wp and widens the wells
+XM11a   mid vbg s1 wp           sg13_lv_pmos  w=2u l=0.5u ng=1        as=0.68p ad=0.68p ps=4.68u pd=4.68u                            $ m = 0.5 of XM1a, in its well
+XM1b    d1 vbg s1 wp            sg13_lv_pmos  w=4u l=0.5u ng=1        as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as XM1a, second well of wp
+XM11b   mid vbg s1 wp           sg13_lv_pmos  w=2u l=0.5u ng=1        as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XM11a
+XM2a    d2 vbg s2 wn            sg13_lv_pmos  w=4u l=0.5u ng=1        as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as XM1a, first well of wn
+XM12a   mid vbg s2 wn           sg13_lv_pmos  w=2u l=0.5u ng=1        as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XM11a
+XM2b    d2 vbg s2 wn            sg13_lv_pmos  w=4u l=0.5u ng=1        as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as XM1a, second well of wn
+XM12b   mid vbg s2 wn           sg13_lv_pmos  w=2u l=0.5u ng=1        as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XM11a
 
 *------------------------------------------------------------------------
 * NMOS diodes and regulated-cascode copies
@@ -36,22 +42,22 @@ XM12    mid vbg s2 wn           sg13_lv_pmos  w=4u l=0.5u ng=1        as=1.36p a
 * XMa5, XMa6 at Iset/4. The amplifier holds the copy drain at its own gate
 * voltage, which is the diode voltage because it runs at the diode's current
 * density, and multiplies the cascode gain by its own gain.
-XM3     d1 d1 vss vss           sg13_lv_nmos  w=6u l=6u ng=2          as=2.04p ad=1.14p ps=13.36u pd=6.76u                           $ two 3 um fingers: the kit model copies only whole fingers exactly; diode near 0.1 V at 10 nA
-XM4     d2 d2 vss vss           sg13_lv_nmos  w=6u l=6u ng=2          as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ as XM3
-XM5     x5 d2 vss vss           sg13_lv_nmos  w=9u l=6u ng=3          as=2.16p ad=2.16p ps=13.44u pd=13.44u                          $ three fingers, copy x1.5 of d2: gm to the output grows by 1.5 for 1 Iset more
+XM3     d1 d1 vss vss           sg13_lv_nmos  w=10u l=10u ng=2        as=3.4p ad=1.9p ps=21.36u pd=10.76u                            $ two 5 um fingers: the kit model copies only whole fingers exactly; W/L = 1 keeps the diode near 0.1 V at 10 nA at tt, 100 um2 for the copy error
+XM4     d2 d2 vss vss           sg13_lv_nmos  w=10u l=10u ng=2        as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ as XM3
+XM5     x5 d2 vss vss           sg13_lv_nmos  w=15u l=10u ng=3        as=3.6p ad=3.6p ps=21.44u pd=21.44u                            $ three fingers, copy x1.5 of d2: gm to the output grows by 1.5 for 1 Iset more
 XM5c    d5 g5 x5 vss            sg13_lv_nmos  w=8u l=2u ng=1          as=2.72p ad=2.72p ps=16.68u pd=16.68u                          $ wide for a low gate voltage g5, which XM16 must reach from vdd
-XMa5    g5 x5 vss vss           sg13_lv_nmos  w=1.5u l=6u ng=1        as=0.51p ad=0.51p ps=3.68u pd=3.68u                            $ near XM5 density at Iset/4, holds x5 near the diode voltage
-XM6     x6 d1 vss vss           sg13_lv_nmos  w=9u l=6u ng=3          as=2.16p ad=2.16p ps=13.44u pd=13.44u                          $ output sink, copy x1.5 of d1
+XMa5    g5 x5 vss vss           sg13_lv_nmos  w=2.5u l=10u ng=1       as=0.85p ad=0.85p ps=5.68u pd=5.68u                            $ XM5 density at Iset/4, holds x5 near the diode voltage
+XM6     x6 d1 vss vss           sg13_lv_nmos  w=15u l=10u ng=3        as=3.6p ad=3.6p ps=21.44u pd=21.44u                            $ output sink, copy x1.5 of d1
 XM6c    out g6 x6 vss           sg13_lv_nmos  w=8u l=2u ng=1          as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ as XM5c, cascode of the output sink
-XMa6    g6 x6 vss vss           sg13_lv_nmos  w=1.5u l=6u ng=1        as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMa5, holds x6
+XMa6    g6 x6 vss vss           sg13_lv_nmos  w=2.5u l=10u ng=1       as=0.85p ad=0.85p ps=5.68u pd=5.68u  $ as XMa5, holds x6
 
 *------------------------------------------------------------------------
 * PMOS output mirror
 *------------------------------------------------------------------------
-XM10    xp10 d5 vdd vdd         sg13_lv_pmos  w=20u l=4u ng=1         as=6.8p ad=6.8p ps=40.68u pd=40.68u                            $ mirror diode at 1.5 Iset, wide for a low VSG, so d5 leaves the NMOS stack room at 10 Iset at tt and fast, not at slow
-XM10c   d5 d5 xp10 vdd          sg13_lv_pmos  w=50u l=1u ng=5        as=11p ad=11p ps=62.2u pd=62.2u                                $ S ratio 10 over XM10; 1 um, 0.5 um lost 2 dB of supply rejection in a follower
-XM9     xp9 d5 vdd vdd          sg13_lv_pmos  w=20u l=4u ng=1         as=6.8p ad=6.8p ps=40.68u pd=40.68u                            $ output source
-XM9c    out d5 xp9 vdd          sg13_lv_pmos  w=50u l=1u ng=5        as=11p ad=11p ps=62.2u pd=62.2u  $ as XM10c, top device of the output source
+XM10    xp10 d5 vdd vdd         sg13_lv_pmos  w=20u l=2u ng=4         as=5.3p ad=3.8p ps=32.12u pd=21.52u                            $ mirror diode at 1.5 Iset; W/L 10 for a low VSG leaves d5 16 mV more at slow, where twice the width doubled the d5 and output capacitance
+XM10c   d5 d5 xp10 vdd          sg13_lv_pmos  w=50u l=1u ng=5         as=11p ad=11p ps=62.2u pd=62.2u                                $ S ratio 10 over XM10; 1 um, 0.5 um lost 2 dB of supply rejection in a follower
+XM9     xp9 d5 vdd vdd          sg13_lv_pmos  w=20u l=2u ng=4         as=5.3p ad=3.8p ps=32.12u pd=21.52u                            $ output source
+XM9c    out d5 xp9 vdd          sg13_lv_pmos  w=50u l=1u ng=5         as=11p ad=11p ps=62.2u pd=62.2u  $ as XM10c, top device of the output source
 
 *------------------------------------------------------------------------
 * Input dividers

@@ -5,9 +5,9 @@
 .include cap_arrays.spice
 
 * ------------------------------------------------------------ shared sizes
-* n-well of each MI-OTA input side (M1 with M11, M2 with M12), an estimate of
-* the drawn size until mi_ota is laid out: two 4 um fingers and M11 at 0.5 um
-.param well_w=6u well_l=5u
+* one of the two n-wells of each MI-OTA input side (half of M1 with half of
+* M11), as drawn in layout/mi_ota.tcl; the extracted cell has no well diode
+.param well_w=5.8u well_l=6.78u
 * one MI-OTA input capacitor, for benches that load a node like a next stage
 .param cb_w=10.4u
 
@@ -45,18 +45,30 @@ xdrep vcm vss ddnwpsub w=6u l=3u
 * The MOS model has no well junction, so the n-well of every input side is
 * added here at its drawn size.
 .subckt smiquad_wells wp1 wn1 wp2 wn2 wp3 wn3 wp4 wn4 wp5 wn5 wp6 wn6 vss
-xdwp1 wp1 vss ddnwpsub w={well_w} l={well_l}
-xdwn1 wn1 vss ddnwpsub w={well_w} l={well_l}
-xdwp2 wp2 vss ddnwpsub w={well_w} l={well_l}
-xdwn2 wn2 vss ddnwpsub w={well_w} l={well_l}
-xdwp3 wp3 vss ddnwpsub w={well_w} l={well_l}
-xdwn3 wn3 vss ddnwpsub w={well_w} l={well_l}
-xdwp4 wp4 vss ddnwpsub w={well_w} l={well_l}
-xdwn4 wn4 vss ddnwpsub w={well_w} l={well_l}
-xdwp5 wp5 vss ddnwpsub w={well_w} l={well_l}
-xdwn5 wn5 vss ddnwpsub w={well_w} l={well_l}
-xdwp6 wp6 vss ddnwpsub w={well_w} l={well_l}
-xdwn6 wn6 vss ddnwpsub w={well_w} l={well_l}
+xdwp1a wp1 vss ddnwpsub w={well_w} l={well_l}
+xdwp1b wp1 vss ddnwpsub w={well_w} l={well_l}
+xdwn1a wn1 vss ddnwpsub w={well_w} l={well_l}
+xdwn1b wn1 vss ddnwpsub w={well_w} l={well_l}
+xdwp2a wp2 vss ddnwpsub w={well_w} l={well_l}
+xdwp2b wp2 vss ddnwpsub w={well_w} l={well_l}
+xdwn2a wn2 vss ddnwpsub w={well_w} l={well_l}
+xdwn2b wn2 vss ddnwpsub w={well_w} l={well_l}
+xdwp3a wp3 vss ddnwpsub w={well_w} l={well_l}
+xdwp3b wp3 vss ddnwpsub w={well_w} l={well_l}
+xdwn3a wn3 vss ddnwpsub w={well_w} l={well_l}
+xdwn3b wn3 vss ddnwpsub w={well_w} l={well_l}
+xdwp4a wp4 vss ddnwpsub w={well_w} l={well_l}
+xdwp4b wp4 vss ddnwpsub w={well_w} l={well_l}
+xdwn4a wn4 vss ddnwpsub w={well_w} l={well_l}
+xdwn4b wn4 vss ddnwpsub w={well_w} l={well_l}
+xdwp5a wp5 vss ddnwpsub w={well_w} l={well_l}
+xdwp5b wp5 vss ddnwpsub w={well_w} l={well_l}
+xdwn5a wn5 vss ddnwpsub w={well_w} l={well_l}
+xdwn5b wn5 vss ddnwpsub w={well_w} l={well_l}
+xdwp6a wp6 vss ddnwpsub w={well_w} l={well_l}
+xdwp6b wp6 vss ddnwpsub w={well_w} l={well_l}
+xdwn6a wn6 vss ddnwpsub w={well_w} l={well_l}
+xdwn6b wn6 vss ddnwpsub w={well_w} l={well_l}
 .ends smiquad_wells
 
 * ------------------------------------------------------------ wire loads
