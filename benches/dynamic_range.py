@@ -2,11 +2,9 @@
 # ---------------------------------------------------------------------------
 # dynamic_range.py  LP dynamic range in the low range
 # ---------------------------------------------------------------------------
-"""Command bench: output noise by .noise, then the 1 %-THD input level by transients."""
+"""Command bench: output noise by .noise from a settled state, then the 1 %-THD input level by transients."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,56 +15,37 @@ sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import settle  # noqa: E402
+
 F0 = 100.0
 F_SIGNAL = F0 / 10
 PERIODS = 8
-FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
-# the .noise analysis linearises about the DC operating point, which ngspice
-# may only reach by its transient fallback; such a point is not the DC state
-FALLBACK = "Transient op started"
 
 
 def folder():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
-def run(name, body, needs_op=True):
-    """One ngspice run of the filter in the fixture; returns its log text."""
-    deck = folder() / f"{name}.sp"
+def output_noise():
+    """LP noise from 1 Hz to 2 f0, by .noise about the settled state of the low range."""
+    deck = folder() / "noise_deck.sp"
     deck.write_text("\n".join([
-        f"* dynamic range, {name}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
+        "* dynamic range, output noise",
         f".include {ROOT / 'benches' / 'fixture.spi'}",
-        "vdd vdd 0 {vdd}" if needs_op else "vdd vdd 0 dc {vdd} pwl(0 0 5m {vdd})",
-        *body,
+        "vdd vdd 0 {vdd}",
+        "vsigp sigp 0 dc {vcm} ac 1",
+        "vsign sign 0 dc {vcm}",
+        ".control",
+        "noise v(lp,vcm) vsigp dec 40 1 300",
+        "setplot previous",
+        "wrdata noise.txt onoise_spectrum",
+        ".endc",
         ".end",
         "",
     ]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder() / f"{name}.log").write_text(log)
-    if done.returncode != 0 or FAILED.search(log):
-        raise RuntimeError(f"ngspice failed in {name}; see {folder() / (name + '.log')}")
-    if needs_op and FALLBACK in log:
-        raise RuntimeError(f"the operating point of {name} did not converge at gmin 1e-15 S")
-    return log
-
-
-def output_noise():
-    run("noise", [
-        "vsigp sigp 0 dc {vcm} ac 1",
-        "vsign sign 0 dc {vcm}",
-        "* operating point solved to 10 mV and 100 pA on the TOhm bulk nodes",
-        ".option vntol=10m abstol=1e-10",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "noise v(lp,vcm) vsigp dec 40 1 300",
-        "setplot noise1",
-        "wrdata noise.txt onoise_spectrum",
-        ".endc",
-    ])
+    circuit, control = settle.split_deck(deck)
+    settle.settle_band("noise", "low", circuit, control)
     f, data = measure.read_wrdata(folder() / "noise.txt")
     return measure.integrate_noise(f, data["onoise_spectrum"], 1.0, 2 * F0)
 
@@ -75,17 +54,18 @@ def transient(amplitude, index):
     """THD and fundamental rms of LP for a differential input of the given peak."""
     half = amplitude / 2
     name = f"tran{index}"
-    run(name, [
+    settle.run(name, [
+        f".include {ROOT / 'benches' / 'fixture.spi'}",
+        "vdd vdd 0 dc {vdd} pwl(0 0 5m {vdd})",
         f"vsigp sigp 0 sin({{vcm}} {half:.6g} {F_SIGNAL:g} 0 0 0)",
         f"vsign sign 0 sin({{vcm}} {half:.6g} {F_SIGNAL:g} 0 0 180)",
-        ".control",
+    ], [
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(lp) v(vcm)",
         f"tran {1 / F_SIGNAL / 400:g} {PERIODS / F_SIGNAL:g} 0 50u uic",
         f"wrdata {name}.txt v(lp) v(vcm)",
-        ".endc",
-    ], needs_op=False)
+    ])
     t, data = measure.read_wrdata(folder() / f"{name}.txt")
     lp = data["v(lp)"] - data["v(vcm)"]
     window = t >= t[-1] - 2 / F_SIGNAL

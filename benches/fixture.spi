@@ -2,11 +2,12 @@
 * fixture.spi  Smiquad macro with its board-side drive and loads
 * ---------------------------------------------------------------------------
 * The deck gives the supply source on vdd, the signal sources on sigp and
-* sign, and the parameter range_high (0 low range, 1 high range).
+* sign, and the parameters range_high (0 low range, 1 high range) and signal
+* (1, the scale of every drive, 0 while the filter settles).
 
 .include ../cells/smiquad.spice
 
-.param range_high=0
+.param range_high=0 signal=1
 
 xdut vinp vinn vcm iref range lp hp bp bs ap vdd 0 smiquad
 

@@ -17,15 +17,17 @@ rrange rangein range 10k
 
 xbias iref range vcm vbg ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 bias_bank
 xdut  vinp vinn vcm vi vcm vcm vi ib6 vbg wp wn vdd 0 mi_ota
-xdwp  wp 0 ddnwpsub w={well_w} l={well_l}
-xdwn  wn 0 ddnwpsub w={well_w} l={well_l}
+xdwpa  wp 0 ddnwpsub w={well_w} l={well_l}
+xdwpb  wp 0 ddnwpsub w={well_w} l={well_l}
+xdwna  wn 0 ddnwpsub w={well_w} l={well_l}
+xdwnb  wn 0 ddnwpsub w={well_w} l={well_l}
 
 * unused bank outputs feed OTA-like PMOS diodes so that the bank sits as in the filter
-xl1 ib1 ib1 vdd vdd sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl2 ib2 ib2 vdd vdd sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl3 ib3 ib3 vdd vdd sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl4 ib4 ib4 vdd vdd sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl5 ib5 ib5 vdd vdd sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xl1 ib1 ib1 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xl2 ib2 ib2 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xl3 ib3 ib3 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xl4 ib4 ib4 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xl5 ib5 ib5 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * the board's 0.5 pF on VI
 xload vi 0 cap_cmim w=18.26u l=18.26u

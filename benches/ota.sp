@@ -1,4 +1,6 @@
-* ota: transconductance and noise of one MI-OTA, both ranges
+* ota: transconductance, noise, supply rejection and headroom of one MI-OTA
+
+* Run by benches/settle.py, one range a run, from the settled state.
 
 * The cell is fed by its bias bank as in the filter, and in1p carries the
 * signal through 10 kOhm. The noise is referred to in1p and integrated from
@@ -7,7 +9,7 @@
 .include ../cells/smiquad.spice
 .param range_high=0
 
-vdd    vdd     0     {vdd}
+vdd    vdd     0     dc {vdd} ac 0
 vsig   sig     0     dc {vcm} ac 1
 rsig   sig     in    10k
 vcmsrc cmsrc   0     {vcm}
@@ -23,43 +25,43 @@ xbias iref range vcm vbg ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 bias_bank
 * the output near VCM, and the zero-volt source in series reads the output
 * current, which is gm times the input while the load is far below the
 * output resistance
-xgm   in  vcm vcm vcm vcm vcm out ib1 vbg wp1 wn1 vdd 0 mi_ota
+xgm   in  vcm vcm vcm vcm vcm out ib1 vbg wp wn vdd 0 mi_ota
 vout  out outr 0
 rload outr vcm 10meg
-xdwp1 wp1 0 ddnwpsub w={well_w} l={well_l}
-xdwn1 wn1 0 ddnwpsub w={well_w} l={well_l}
+xdwpa wp 0 ddnwpsub w={well_w} l={well_l}
+xdwpb wp 0 ddnwpsub w={well_w} l={well_l}
+xdwna wn 0 ddnwpsub w={well_w} l={well_l}
+xdwnb wn 0 ddnwpsub w={well_w} l={well_l}
 
 * unused bank outputs feed OTA-like PMOS diodes so that the bank sits as in the filter
-xl6 ib6 ib6 vdd vdd sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl2 ib2 ib2 vdd vdd sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl3 ib3 ib3 vdd vdd sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl4 ib4 ib4 vdd vdd sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl5 ib5 ib5 vdd vdd sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* The bulk nodes are TOhm nodes on which Newton meets no tight tolerance.
-.option vntol=10m abstol=1e-10
+xl6 ib6 ib6 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xl2 ib2 ib2 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xl3 ib3 ib3 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xl4 ib4 ib4 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xl5 ib5 ib5 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 .control
-* low range
-ac dec 10 1 100k
-let gm_ns = mag(i(vout)) * 1e9
-meas ac gm_low_ns find gm_ns at=10
-noise v(out) vsig dec 20 1 200
-setplot noise2
-let noise_low_uvrms = inoise_total * 1e6
-print noise_low_uvrms
+* headroom nodes of the cell
+wrdata ota_{$band}_op.txt v(out) v(vcm) v(vdd) v(xgm.s1) v(xgm.s2) v(xgm.d1) v(xgm.d2) v(xgm.x5) v(xgm.d5) v(xgm.x6) v(xgm.xp7) v(xgm.xp8) v(xgm.xp9) v(xgm.mid) v(wp) v(wn)
 
-* high range
-alterparam range_high=1
-reset
 ac dec 10 1 100k
-let gm_ns = mag(i(vout)) * 1e9
-meas ac gm_high_ns find gm_ns at=100
-noise v(out) vsig dec 20 1 2k
-setplot noise4
-let noise_high_uvrms = inoise_total * 1e6
-print noise_high_uvrms
-let gm_ratio = ac2.gm_high_ns / ac1.gm_low_ns
-print gm_ratio
+wrdata ota_{$band}_gm.txt i(vout)
+
+alter vsig acmag=0
+alter vdd acmag=1
+ac dec 10 1m 10k
+wrdata ota_{$band}_supply.txt i(vout)
+alter vdd acmag=0
+alter vsig acmag=1
+ac dec 10 1m 10k
+wrdata ota_{$band}_signal.txt i(vout)
+
+if high = 0
+  noise v(out) vsig dec 20 1 250
+else
+  noise v(out) vsig dec 20 1 2.5k
+end
+setplot previous
+wrdata ota_{$band}_noise.txt inoise_spectrum
 .endc
 .end

@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # post.py  figures from the testbench data files
 # ---------------------------------------------------------------------------
-"""Run after a deck in its run folder ($SIGNOFF_DIR); prints name = value lines."""
+"""Figures of the testbenches, read in their run folder ($SIGNOFF_DIR) and printed as name = value."""
 
 import os
 import sys
@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 from gen_tones import BASE_HZ, MULTIPLES  # noqa: E402  the tones that benches/tones.spi drives
 from measure import loop  # noqa: E402
+from measure.headroom import least_margin  # noqa: E402
 
 RANGES = {"low": 100.0, "high": 1000.0}
 OUTPUTS = ("lp", "hp", "bp", "bs", "ap")
@@ -24,16 +25,6 @@ OUTPUTS = ("lp", "hp", "bp", "bs", "ap")
 
 def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
-
-
-def converged():
-    """Fail when ngspice found the operating point only by its transient fallback."""
-    log = folder() / "run.log"
-    if not log.is_file():
-        raise RuntimeError(f"{log} not found")
-    if "Transient op started" in log.read_text(errors="replace"):
-        raise RuntimeError("the operating point did not converge at gmin 1e-15 S; ngspice's "
-                           "transient fallback leaves the bulk nodes unsettled, so no small-signal figure is given")
 
 
 def show(name, value):
@@ -59,10 +50,11 @@ def responses(path, base):
     return tones[1:], {name: ((phasor[f"v({name})"] - phasor["v(vcm)"]) / vin)[1:] for name in OUTPUTS}
 
 
-def response():
+def response(bands=RANGES):
     f0 = {}
     errors = []
-    for band, nominal in RANGES.items():
+    for band in bands:
+        nominal = RANGES[band]
         # tone_scale in benches/response.sp is 1 in the low range and 10 in the high
         f, h = responses(folder() / f"response_{band}.txt", BASE_HZ * nominal / 100)
         f0[band] = measure.phase_crossing(f, h["lp"], -90.0)
@@ -81,25 +73,32 @@ def response():
         at = np.argmin(np.abs(np.log(f / f0[band])))
         show(f"bs_depth_{band}_db", -20 * np.log10(abs(h["bs"][at])))
         show(f"ap_error_{band}_pct", 100 * abs(abs(h["ap"][at]) - 1))
-    show("f0_ratio", f0["high"] / f0["low"])
+    if len(f0) == 2:
+        show("f0_ratio", f0["high"] / f0["low"])
     show("match_error_pct", max(errors))
 
 
 # ------------------------------------------------------------ distortion
 
-def distortion():
-    for band, f0 in RANGES.items():
+def distortion(bands=RANGES):
+    thd = {}
+    for band in bands:
+        f0 = RANGES[band]
         t, data = measure.read_wrdata(folder() / f"distortion_{band}.txt")
         lp = data["v(lp)"] - data["v(vcm)"]
-        show(f"thd_{band}_pct", measure.thd_percent(t, lp, f0 / 10, periods=2))
-        show(f"lp_dc_{band}_mv", 1000 * float(np.mean(lp[t >= t[-1] - 2 / (f0 / 10)])))
+        ap = data["v(ap)"] - data["v(vcm)"]
+        last = t >= t[-1] - 2 / (f0 / 10)
+        thd[band] = measure.thd_percent(t, lp, f0 / 10, periods=2)
+        show(f"thd_{band}_pct", thd[band])
+        show(f"lp_dc_{band}_mv", 1000 * float(np.mean(lp[last])))
+        show(f"ap_dc_{band}_mv", 1000 * float(np.mean(ap[last])))
+    show("thd_pct", measure.worst(thd)[1])
 
 
 # ------------------------------------------------------------ supply
 
-def supply():
-    converged()
-    for band in RANGES:
+def supply(bands=RANGES):
+    for band in bands:
         op_offsets(folder() / f"supply_{band}_op.txt", band)
         f, data = measure.read_wrdata(folder() / f"supply_{band}.txt", complex_data=True)
         h = data["v(lp)"] - data["v(vcm)"]
@@ -112,10 +111,10 @@ PROBES = {"gm6": ("6", "vi6", "vi"), "gm3": ("3", "hp3", "hp"), "gm4": ("4", "bs
           "gm5": ("5", "ap5", "ap"), "loop": ("2", "hp", "hp2")}
 
 
-def stability():
-    converged()
+def stability(bands=RANGES):
     summers, loops = [], []
-    for band, f0 in RANGES.items():
+    for band in bands:
+        f0 = RANGES[band]
         op_offsets(folder() / f"stability_{band}_op.txt", band)
         for name, (k, driver, load) in PROBES.items():
             f, volts = measure.read_wrdata(folder() / f"stability_{band}_{k}_v.txt", complex_data=True)
@@ -144,18 +143,15 @@ def operating_point(path):
     return {name: float(values[0]) for name, values in data.items()}
 
 
-def divider():
-    converged()
+def divider(bands=RANGES):
     corners = []
-    for band in RANGES:
+    for band in bands:
         point = operating_point(folder() / f"divider_{band}_op.txt")
-        lower_gmin = operating_point(folder() / f"divider_{band}_op_gmin.txt")
         # each bulk node sits at the mean of its three inputs when nothing leaks
         input_dc = {"wp": (point["v(vinp)"] + 2 * point["v(vcm)"]) / 3,
                     "wn": (point["v(vinn)"] + point["v(vi)"] + point["v(vcm)"]) / 3}
         for side in ("wp", "wn"):
             show(f"bulk_shift_{side}_{band}_mv", 1000 * (point[f"v({side})"] - input_dc[side]))
-            show(f"gmin_shift_{side}_{band}_mv", 1000 * (lower_gmin[f"v({side})"] - point[f"v({side})"]))
             f, data = measure.read_wrdata(folder() / f"divider_{band}_{side}.txt", complex_data=True)
             corner = measure.divider_corner_hz(f, 1.0 / data[f"v({side})"])
             show(f"corner_{side}_{band}_hz", corner)
@@ -164,16 +160,73 @@ def divider():
             if side == "wp":
                 corners.append(corner)
         show(f"bulk_split_{band}_mv", 1000 * (point["v(wp)"] - point["v(wn)"]))
+        show(f"offset_{band}_mv", 1000 * (point["v(vi)"] - point["v(vinp)"]))
     show("corner_hz", max(corners))
 
 
 # ------------------------------------------------------------ ota
 
-def ota():
-    """The deck prints gm and noise itself; this only refuses a fallback operating point."""
-    converged()
+# ------------------------------------------------------------ ota
 
+GM_AT_HZ = {"low": 10.0, "high": 100.0}
+
+# Devices meant to be saturated, with the nodes across them; the bottom
+# devices of the self-cascodes and the degeneration run in triode by design.
+SATURATED = {"XM7c": ("v(xgm.xp7)", "v(xgm.s1)"), "XM8c": ("v(xgm.xp8)", "v(xgm.s2)"),
+             "XM1": ("v(xgm.s1)", "v(xgm.d1)"), "XM2": ("v(xgm.s2)", "v(xgm.d2)"),
+             "XM5": ("v(xgm.x5)", "0"), "XM5c": ("v(xgm.d5)", "v(xgm.x5)"),
+             "XM6": ("v(xgm.x6)", "0"), "XM6c": ("v(out)", "v(xgm.x6)"), "XM9c": ("v(xgm.xp9)", "v(out)")}
+
+
+def ota(bands=RANGES):
+    gm = {}
+    for band in bands:
+        f0 = RANGES[band]
+        f, data = measure.read_wrdata(folder() / f"ota_{band}_gm.txt", complex_data=True)
+        # the 10 kOhm source is far below the input's impedance, so 1 V reaches in1p
+        gm[band] = float(np.interp(GM_AT_HZ[band], f, np.abs(data["i(vout)"])))
+        show(f"gm_{band}_ns", gm[band] * 1e9)
+
+        f, signal = measure.read_wrdata(folder() / f"ota_{band}_signal.txt", complex_data=True)
+        f_vdd, supply = measure.read_wrdata(folder() / f"ota_{band}_supply.txt", complex_data=True)
+        if not np.array_equal(f, f_vdd):
+            raise ValueError("the supply and signal runs of the ota bench have different frequency points")
+        show(f"psr_ota_{band}_db", measure.worst_rejection_db(f, supply["i(vout)"] / signal["i(vout)"], 10e3))
+
+        f, noise = measure.read_wrdata(folder() / f"ota_{band}_noise.txt")
+        show(f"noise_{band}_uvrms", 1e6 * measure.integrate_noise(f, noise["inoise_spectrum"], 1.0, 2 * f0))
+
+        point = operating_point(folder() / f"ota_{band}_op.txt")
+        device, margin = least_margin(point, SATURATED, float(os.environ["SIGNOFF_TEMP"]))
+        show(f"vds_margin_{band}_mv", margin * 1e3)
+        print(f"least drain-source margin, {band} range: {device}")
+    if len(gm) == 2:
+        show("gm_ratio", gm["high"] / gm["low"])
+
+
+# ------------------------------------------------------------ follower
+
+def follower(bands=RANGES):
+    """Phase margin of one MI-OTA follower; a run of the drawn cell's row gives one range."""
+    for band in bands:
+        f, volts = measure.read_wrdata(folder() / f"follower_{band}_v.txt", complex_data=True)
+        f_i, amps = measure.read_wrdata(folder() / f"follower_{band}_i.txt", complex_data=True)
+        if not np.array_equal(f, f_i):
+            raise ValueError("the follower's probe runs have different frequency points")
+        gain = loop.double_injection(volts["v(vo)"], volts["v(vi)"], amps["i(vz)"])
+        crossing, margin = loop.phase_margin(f, gain)
+        name = "pm_deg" if len(bands) == 1 else f"pm_{band}_deg"
+        show(name, margin)
+        show(f"fu_{band}_over_f0", crossing / RANGES[band])
+
+
+# ------------------------------------------------------------ benches
+# benches/settle.py runs these after its own checks of the settled state;
+# the distortion deck's post runs from the command line
+BENCHES = {"response": response, "supply": supply, "stability": stability,
+           "divider": divider, "ota": ota, "follower": follower}
 
 if __name__ == "__main__":
-    {"ota": ota, "response": response, "distortion": distortion, "supply": supply, "stability": stability,
-     "divider": divider}[sys.argv[1]]()
+    {"distortion": distortion}[sys.argv[1]]()
+
+

@@ -1,5 +1,7 @@
 * stability: loop gain of the follower, the summers and the filter loop
 
+* Run by benches/settle.py, one range a run, from the settled state.
+
 * The filter is wired here as in smiquad.spice, with a zero-volt probe at
 * each summer output and at the input of gm2, where only the filter loop
 * passes. Each probe is driven once as a voltage and once as a current.
@@ -51,36 +53,18 @@ xlbp bp 0 cap_cmim w=18.26u l=18.26u
 xlbs bs 0 cap_cmim w=18.26u l=18.26u
 xlap ap 0 cap_cmim w=18.26u l=18.26u
 
-* The bulk nodes are TOhm nodes whose device currents carry fA-level noise,
-* so Newton meets no voltage tolerance below several mV there. The operating
-* point is solved to 5 mV and 10 pA, about the spread between it and a
-* 60 s power-up transient; the bench prints the outputs' offsets from VCM
-* so that a wrong operating point shows.
-.option vntol=5m abstol=1e-11
-
 .control
-set wr_singlescale
-set wr_vecnames
 save v(lp) v(bp) v(vcm) v(vi6) v(vi) v(hp3) v(hp) v(bs4) v(bs) v(ap5) v(ap) v(hp2) i(vz6) i(vz3) i(vz4) i(vz5) i(vz2)
-set band = low
-foreach pass 1 2
-  if $pass = 2
-    set band = high
-    alterparam range_high=1
-    reset
-  end
-  op
-  wrdata stability_{$band}_op.txt v(lp) v(hp) v(bp) v(bs) v(ap) v(vcm)
-  foreach k 6 3 4 5 2
-    alter vz$k acmag=1
-    ac dec 10 1m 10meg
-    wrdata stability_{$band}_{$k}_v.txt v(vi6) v(vi) v(hp3) v(hp) v(bs4) v(bs) v(ap5) v(ap) v(hp2)
-    alter vz$k acmag=0
-    alter iz$k acmag=1
-    ac dec 10 1m 10meg
-    wrdata stability_{$band}_{$k}_i.txt i(vz6) i(vz3) i(vz4) i(vz5) i(vz2)
-    alter iz$k acmag=0
-  end
+wrdata stability_{$band}_op.txt v(lp) v(hp) v(bp) v(bs) v(ap) v(vcm)
+foreach k 6 3 4 5 2
+  alter vz$k acmag=1
+  ac dec 10 1m 10meg
+  wrdata stability_{$band}_{$k}_v.txt v(vi6) v(vi) v(hp3) v(hp) v(bs4) v(bs) v(ap5) v(ap) v(hp2)
+  alter vz$k acmag=0
+  alter iz$k acmag=1
+  ac dec 10 1m 10meg
+  wrdata stability_{$band}_{$k}_i.txt i(vz6) i(vz3) i(vz4) i(vz5) i(vz2)
+  alter iz$k acmag=0
 end
 .endc
 .end

@@ -21,7 +21,7 @@ PHASES = np.random.default_rng(7).uniform(0, 2 * np.pi, len(MULTIPLES))
 
 def source(name, node, sign):
     terms = [f"cos(2*pi*{m * BASE_HZ:g}*{{tone_scale}}*time+{phase:.4f})" for m, phase in zip(MULTIPLES, PHASES)]
-    lines = [f"{name} {node} 0 v = {{vcm}} {sign} {AMPLITUDE}*("]
+    lines = [f"{name} {node} 0 v = {{vcm}} {sign} {{signal}}*{AMPLITUDE}*("]
     lines += [f"+ {term} +" for term in terms[:-1]] + [f"+ {terms[-1]})"]
     return lines
 
@@ -29,7 +29,8 @@ def source(name, node, sign):
 def main(path):
     write_generated(path, "tones.spi  multitone differential drive", "gen_tones.py", [
         f"Tones at {', '.join(f'{m * BASE_HZ:g}' for m in MULTIPLES)} Hz times tone_scale,",
-        f"{AMPLITUDE}V peak on each input, so each tone is {2 * float(AMPLITUDE[:-1]):g} mV peak differential.",
+        f"{AMPLITUDE}V peak on each input, so each tone is {2 * float(AMPLITUDE[:-1]):g} mV peak differential;",
+        "the parameter signal (1) scales them, and is 0 while the filter settles.",
     ], [
         *source("bsigp", "sigp", "+"),
         "",
