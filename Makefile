@@ -6,9 +6,9 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists check-netlists signoff test pending sim vcm-runs clean
+.PHONY: all setup netlists check-netlists layout rules signoff test pending sim vcm-runs offset-run crossings clean
 
-all: check-netlists signoff
+all: check-netlists layout rules signoff
 
 # ------------------------------------------------------------ set-up
 setup:
@@ -23,6 +23,20 @@ netlists:
 # the committed generated netlists must equal what their scripts write
 check-netlists: netlists
 	git diff --exit-code -- cells/cap_arrays.spice cells/bias_bank.spice benches/tones.spi
+
+# ------------------------------------------------------------ layout
+PYTHON_EXE ?= /opt/eda/bin/python
+MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Magic exits with 0 after a Tcl error, so the old GDS is removed first and
+# the new one must exist afterwards.
+layout:
+	rm -f build/gds/mi_ota.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/mi_ota.tcl </dev/null
+	test -s build/gds/mi_ota.gds
+
+rules:
+	$(PYTHON_EXE) scripts/rules.py build/gds/mi_ota.gds mi_ota
 
 # ------------------------------------------------------------ sign-off
 signoff: netlists
@@ -46,6 +60,16 @@ sim: netlists
 # 0.7 V corners (second review, case 3)
 vcm-runs: netlists
 	signoff sim signoff/smiquad.toml supply response --corner slow,fast --at vcm=0.325 --samples 0 --out build/vcm_runs
+
+# record outside CI: 30 mismatch seeds at the slow corner with VCM 25 mV
+# high, LP and AP DC and THD at 100 mVpp (review R5 and B4)
+offset-run: netlists layout
+	signoff sim signoff/smiquad.toml distortion --corner slow --at vcm=0.325 --samples 30 --out build/offset_run
+
+# record outside CI: the shortest testbench of each block at the corners'
+# crossings of records/crossings.toml
+crossings: netlists layout
+	signoff sim records/crossings.toml ota power response --samples 0 --out build/crossings
 
 # ------------------------------------------------------------ tests
 test: netlists
