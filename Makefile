@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists check-netlists layout rules signoff test pending sim vcm-runs offset-run crossings clean
+.PHONY: all setup netlists check-netlists layout rules layout-png signoff test pending sim vcm-runs offset-run crossings clean
 
 all: check-netlists layout rules signoff
 
@@ -37,6 +37,10 @@ layout:
 
 rules:
 	$(PYTHON_EXE) scripts/rules.py build/gds/mi_ota.gds mi_ota
+
+# the layout picture of doc/
+layout-png: layout
+	$(PYTHON_EXE) scripts/render_layout.py build/gds/mi_ota.gds mi_ota doc/mi_ota_layout.png
 
 # ------------------------------------------------------------ sign-off
 signoff: netlists
