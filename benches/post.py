@@ -51,23 +51,48 @@ def responses(path, base):
 
 
 def response(bands=RANGES):
+    """f0, Q and the match error of each range, and the f0 ratio.
+
+    A range whose record gives no Q or fit (a mismatch sample that rails, say)
+    prints why and leaves those figures out, so that the rows that read them
+    fail as not measured, while f0 and the ratio still come from the record.
+    """
     f0 = {}
-    errors = []
+    errors = {}
     for band in bands:
         nominal = RANGES[band]
         # tone_scale in benches/response.sp is 1 in the low range and 10 in the high
         f, h = responses(folder() / f"response_{band}.txt", BASE_HZ * nominal / 100)
-        f0[band] = measure.phase_crossing(f, h["lp"], -90.0)
+        try:
+            f0[band] = measure.phase_crossing(f, h["lp"], -90.0)
+        except measure.MeasureError as error:
+            # LP short of -90 degrees in the tone range: f0 of one biquad fitted
+            # to the five responses over every tone
+            print(f"{band} range: {error}; f0 from one biquad fitted over every tone")
+            try:
+                fitted = measure.fit_biquad(f, h).f0
+            except measure.MeasureError as error:
+                print(f"{band} range: no f0: {error}")
+                continue
+            if not f[0] <= fitted <= f[-1]:
+                # the record tells nothing of an f0 outside its tones
+                print(f"{band} range: no f0: the fit gives {fitted:g} Hz, outside the tones")
+                continue
+            f0[band] = fitted
         show(f"f0_{band}_hz", f0[band])
-        window = measure.span(f, f0[band], 0.1, 2.0)
-        # the DC gain is read at the lowest tone in the window, near f0/8, where the
-        # ideal low-pass is within 0.1 % of its DC gain and the record has settled
-        show(f"q_{band}", measure.gain_ratio_at(f[window], h["lp"][window], f0[band]))
-
-        fit = measure.fit_biquad(f[window], {name: h[name][window] for name in OUTPUTS})
+        try:
+            window = measure.span(f, f0[band], 0.1, 2.0)
+            # the DC gain is read at the lowest tone in the window, near f0/8, where the
+            # ideal low-pass is within 0.1 % of its DC gain and the record has settled
+            q = measure.gain_ratio_at(f[window], h["lp"][window], f0[band])
+            fit = measure.fit_biquad(f[window], {name: h[name][window] for name in OUTPUTS})
+        except measure.MeasureError as error:
+            print(f"{band} range: no Q and no match error: {error}")
+            continue
+        show(f"q_{band}", q)
         show(f"match_error_{band}_pct", fit.error_pct)
         print(f"worst response, {band} range: {fit.worst}")
-        errors.append(fit.error_pct)
+        errors[band] = fit.error_pct
 
         # band-stop depth and all-pass error at the tone nearest f0
         at = np.argmin(np.abs(np.log(f / f0[band])))
@@ -75,7 +100,10 @@ def response(bands=RANGES):
         show(f"ap_error_{band}_pct", 100 * abs(abs(h["ap"][at]) - 1))
     if len(f0) == 2:
         show("f0_ratio", f0["high"] / f0["low"])
-    show("match_error_pct", max(errors))
+    if len(errors) == len(bands):
+        show("match_error_pct", max(errors.values()))
+    else:
+        print("match_error_pct not given: a range has no match error")
 
 
 # ------------------------------------------------------------ distortion

@@ -14,11 +14,12 @@ vdd vdd 0 dc {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(vinp) v(vinn) v(vcm) v(lp) v(hp) v(bp) v(bs) v(ap)
-* 0.35 s of the low range's drive before its 0.25 s base period
+* 0.35 s of the low range's drive before its 0.5 s base period; 50 points
+* a period of the highest tone
 if high = 0
-  tran 25u 600m
+  tran 50u 850m
 else
-  tran 5u 60m
+  tran 5u 85m
 end
 wrdata response_{$band}.txt v(vinp) v(vinn) v(vcm) v(lp) v(hp) v(bp) v(bs) v(ap)
 .endc

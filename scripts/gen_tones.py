@@ -10,9 +10,13 @@ import numpy as np
 
 from spice_text import write_generated
 
-# tones as multiples of the 4 Hz base, low range; the high range is ten times
-MULTIPLES = [1, 2, 3, 4, 5, 7, 10, 15, 20, 25, 30, 40, 50, 70, 100]
-BASE_HZ = 4.0
+# tones as odd multiples of the 2 Hz base, low range; the high range is ten
+# times. A sum or difference of two odd multiples is even, so no
+# second-order product of two tones (the bulk nodes' pseudo-resistors
+# rectify) falls on a tone. The lowest tone shares the window with the
+# drift terms and is not used; the next, 6 Hz, reaches below f0/10.
+MULTIPLES = [1, 3, 5, 7, 9, 11, 15, 19, 25, 31, 39, 49, 61, 79, 99, 125, 155, 199]
+BASE_HZ = 2.0
 AMPLITUDE = "3m"
 
 # fixed phases keep the crest factor low
