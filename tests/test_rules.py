@@ -139,8 +139,9 @@ def test_metal1_limit_is_022(cases):
     check(cases, "m1_not_wide")
 
 
-def test_huge_metal1_at_050_fails_only_the_10um_rule(cases):
-    _, box, detail = only(check(cases, "m1_huge_050", {"M1.f": 1}), "M1.f")
+@pytest.mark.parametrize("name, rule", [("m1_huge_050", "M1.f"), ("m3_huge_050", "Mn.f")])
+def test_huge_lines_at_050_fail_only_the_10um_rule(cases, name, rule):
+    _, box, detail = only(check(cases, name, {rule: 1}), rule)
     assert box == (8.0, 11.0, 20.0, 11.5)
     assert detail == "space 0.500 um"
 
@@ -148,12 +149,6 @@ def test_huge_metal1_at_050_fails_only_the_10um_rule(cases):
 def test_every_metal_from_2_to_5(cases):
     violations = check(cases, "metals_2_to_5", {"Mn.e": 4})
     assert [what for what, _, _ in violations["Mn.e"]] == ["Metal2", "Metal3", "Metal4", "Metal5"]
-
-
-def test_huge_lines_at_050_fail_only_the_10um_rule(cases):
-    _, box, detail = only(check(cases, "m3_huge_050", {"Mn.f": 1}), "Mn.f")
-    assert box == (8.0, 11.0, 20.0, 11.5)
-    assert detail == "space 0.500 um"
 
 
 @pytest.mark.parametrize("name", ["m3_huge_065", "m3_huge_short", "m3_not_huge"])
