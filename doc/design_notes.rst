@@ -4,10 +4,12 @@ Smiquad design notes
 
 Each note gives a design failure met while building the filter, its cause
 and the fix (or why there is none yet). Figures are from ngspice runs of the
-schematic (no block is drawn yet) at the corner named; each note names the
-testbench or block run that gave them. Notes 1 to 10 come from the first cut,
-whose block runs of mi_ota and bias_bank were made while sizing and are not
-kept as testbenches.
+schematic at the corner named unless a note says extracted; each note names
+the testbench or block run that gave them. Notes 1 to 10 come from the first
+cut, whose block runs of mi_ota and bias_bank were made while sizing and are
+not kept as testbenches. Notes 21 onwards come from ``signoff sim`` runs of
+single testbenches on 2026-12-24, some of them on variants of the cell made
+in a scratch copy of the tree, which are described in the note and not kept.
 
 1. MI-OTA gain
 ==============
@@ -245,3 +247,330 @@ does not depend on Newton's method at the bulk nodes.
 - One mismatch sample of the supply testbench spent over 15 minutes in
   ngspice's transient fallback. Every testbench now has a time-out a few
   times its normal run, and a run that passes it fails.
+
+21. Settled operating points
+============================
+
+Newton's operating point of the whole filter at vntol 5 mV to 10 mV and
+abstol 10 pA to 100 pA (note 13) is not the settled state. In the supply
+testbench at tt, ngspice's transient fallback put wn3 at 0.196 V where a
+40 s transient settles it at 0.289 V, and the settled supply rejection is
+10.6 dB at DC (low range) against the 19.5 dB read before. Three findings
+shaped the settling of benches/settle.py.
+
+- Even from .nodeset lines of every settled node, Newton fails on the whole
+  filter at vntol 1 uV and abstol 1 fA: every analysis of a tt run fell back
+  to a transient operating point. With every bulk node held at its settled
+  voltage through 1 GOhm in series with 1e20 H, and vntol 100 uV with
+  abstol 1 pA, Newton converges in about a second and the bulk nodes solve
+  within 12 uV of the settled state, printed as bulk_error by every
+  testbench. The hold is a short at DC and admits 1.6e-18 S at 1 mHz.
+- A power-up from uic with a step on VDD stopped in the well diode's inner
+  node (douter); a 5 ms ramp at a 50 us step cap runs. Settling from that
+  state must not use uic, because wrnodev does not write the diode's inner
+  node; without uic ngspice solves it with the other nodes held.
+- ngspice takes the print step as its largest step. At a two-hundredth of
+  the run the follower's settling at slow stopped at 25 s with 'timestep too
+  small' in the well diode; at a thousandth it runs.
+- The step also moves the settled state. The drawn follower at slow in the
+  low range settled with wp and wn 3.9 mV apart and its output railed at
+  0.145 V at 50 ms steps, 0.9 mV apart at 20 ms, 0.8 mV at 10 ms, 0.1 mV at
+  5 ms and 0.0 mV at 2 ms; without its extracted capacitors it settled
+  balanced at 50 ms. Neither abstol 1 fA, chgtol 1e-18 C, trtol 1 nor
+  reltol 1e-6 removed the effect at long steps. Settling now runs at 5 ms
+  steps at most. The common level of the two bulk nodes still differs by
+  16 mV between 5 ms and 2 ms steps (0.267 V against 0.283 V), which is the
+  remaining numerical uncertainty of a settled state at slow.
+
+The slowest bulk node's time constant C/G, read from its admittance at
+1 mHz, is 3.4 s to 4.1 s in the filter at tt (wn3, inside gm3's feedback),
+1.5 s in the follower, 13 s to 36 s for one OTA at slow and 84 s for the
+follower at slow in the low range, and 4 ms to 20 ms at fast. A settling
+run is extended by five time constants until the bulk nodes drift less than
+1 mV over its last fifth. The response testbench now starts its transients
+from the settled state too: at tt the low range's match error fell from
+8.9 % to 6.6 % (response testbench, schematic), so part of the error read
+before was the bulk nodes still moving during the record. The distortion
+testbench still starts from power-up, because at 5 ms steps a settled start
+at slow (five time constants of about 70 s for the whole filter) takes
+about eight minutes a range and the slow corner runs it for ten mismatch
+samples; its DC figures are read 0.4 s after power-up.
+
+22. Mirror and pair areas
+=========================
+
+For the mismatch offset (review B4) the NMOS diodes and copies went from
+6/6 um to 10/10 um (2.8 times the area), the pair's current sources and the
+ib diode to 16/8 um (four times), and a first version also took the pair to
+four times its area and the PMOS mirror to twice its width. At tt that
+version read f0 93.8 Hz, a low-range match error of 9.4 % and 7 of 30
+mismatch samples with no f0 (15 of 30 before; response testbench, schematic,
+unsettled records). The change review (design review, section 3) showed
+that the larger pair adds about 60 fF to each bulk node and doubles the
+well leakage, and that the wider mirror costs a quarter of the followers'
+bandwidth, while the NMOS copies still set the offset; both went back to
+their first sizes. The copies are at the largest W/L = 1 device of one
+finger length (10 um); more area needs series devices, not yet done.
+
+23. Bulk-node conductance at the fast corner
+============================================
+
+At fast (ff, 0.7 V, 70 C) the settled follower's bulk nodes have a corner
+of 31 Hz in the low range and 41 Hz in the high range, and the follower's
+loop gain never exceeds 0.68 in the low range, so its output sits 133 mV
+from its input (divider testbench, schematic, and the follower testbench of
+the first drawing of mi_ota, extracted). Three runs on
+variants of the cell separated the causes.
+
+- A compensating junction on each bulk node (a cut-off lv PMOS of 1 um or
+  2 um by 0.5 um, source and drain on the node, gate and well at VDD)
+  moved the bulk shift from -47 mV to -19 mV and +7 mV, but the corner
+  stayed at 30 Hz and 29.5 Hz, and the follower's offset at 110 mV.
+- The pair at a quarter of its width, same W/L (1.04/0.13 um halves), took
+  the corner to 12.3 Hz (low range) and 19.5 Hz (high range), with a
+  follower offset of 97 mV, at four times the pair's mismatch.
+
+The settled operating point of the follower at fast in the low range gives
+the bulk node wp's currents and conductances by device (the kit's PSP
+junction terms of each device, printed with ngspice's show command on the
+divider testbench, schematic). Positive currents flow into wp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Device on wp
+     - Current, pA
+     - Conductance, pS
+     - With the 2 um compensation
+   * - XM1a, XM1b source edge (forward by 50 mV), each
+     - +0.73
+     - 20.2
+     - 11.3 pS (5 mV)
+   * - XM1a, XM1b drain edge (reverse by 0.23 V), each
+     - -1.91
+     - 6.5
+     - 6.5 pS
+   * - XM11a, XM11b source and drain edges, each
+     - +0.73
+     - 20.2
+     - 11.2 pS
+   * - three pseudo-resistor pairs
+     - +1.31
+     - 41.4
+     - 52.7 pS at zero current
+   * - two well diodes
+     - -0.13
+     - 0.004
+     - 0.004 pS
+
+Nearly all of each pair device's junction current is the gate-edge
+component (ijsgat, ijdgat); the bottom and STI parts and the well diode are
+a thousand times smaller. The node holds about 135 pS, 34 Hz on 0.64 pF.
+The compensation removes the forward bias on the sources but leaves 111 pS:
+the pseudo-resistor pairs alone hold 17.6 pS each at zero current at 70 C,
+and the gate edges about 1.4 pS per um at zero bias. A corner under f0/30
+(3.3 Hz, 13 pS) needs both about nine times smaller: a thick-oxide
+pseudo-resistor could serve the first, while no pair of the needed W/L and
+area has a ninth of the edge, and a larger node capacitance costs C1, C2
+and gm in proportion (review B3), past the power budget. The fast corner's
+low range stays open with this analysis.
+
+24. Wiring on the bulk nodes
+============================
+
+The first drawing of mi_ota routed wp and wn side by side and along the port
+trunk: the extraction gave 78.7 fF between them and 22 fF to 42 fF from
+each to the supplies, against 162 fF for one input capacitor. The OTA's gm
+at tt fell from 9.2 nS to 6.3 nS (ota testbench, extracted) and the filter's
+f0 to about 73 Hz. The layout was redrawn as two mirrored halves, each input
+capacitor with its pseudo-resistor pair beside it and the common-centroid
+group between the two capacitor rows. The extraction now gives 21.2 fF on
+wp and 21.4 fF on wn, 0.22 fF between them, and every mirrored pair of nets
+within 0.5 fF. Most of what is left belongs to the capacitor top plates and
+the pseudo-resistor gates themselves. The OTA then reads 8.57 nS at Iset
+and a gm ratio of 10.08 at tt (ota testbench, extracted).
+
+25. Headroom at the slow corner, high range
+===========================================
+
+With the present sizes the ota testbench at slow reads a least drain-source
+margin of -71 mV above 4 UT at 10 Iset, on XM5c, whose source x5 the
+booster XMa5 holds at the NMOS diode voltage (0.2 V) while the PMOS mirror
+leaves d5 near 0.2 V. Five variants were run (ota testbench at slow; the
+response testbench where named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Variant
+     - Margin at 10 Iset
+     - Other effect
+   * - XM9, XM10 at 20/2 um
+     - -55 mV
+     - slow response passes (below); tt match error 9.8 % unsettled
+   * - and boosters XMa5, XMa6 at half the density
+     - -21 mV
+     - low-range margin falls to +11 mV
+   * - and NMOS diodes and copies at W/L 2
+     - -1 mV
+     - tt f0 about 65 Hz: the copies leave saturation at Iset
+   * - and boosters at a quarter of the density
+     - +19 mV
+     - slow match error 6.6 %, ratio 10.09; tt f0 about 40 Hz
+   * - NMOS at W/L 4, boosters at the copies' density, XM9c, XM10c at 0.5 um
+     - +0.2 mV
+     - tt gm ratio 16.4, f0 about 65 Hz
+
+The margin is bought only by holding the copies' drains below the diode
+voltage, which at Iset and at tt or fast leaves them below saturation and
+halves gm. An lv NMOS diode spans 0.025 V (fast, Iset, W/L 1) to 0.22 V
+(slow, 10 Iset), so no booster that copies a gate voltage serves both ends,
+and a cascoded diode needs 8 UT above ground at slow, more than the 0.2 V that
+the PMOS mirror leaves at 0.6 V. The 4 UT margin stays open at slow in the
+high range with these attempts.
+
+26. Static gain of the follower, settled
+========================================
+
+Read from settled states at +50 mV and -50 mV (follower_dc testbench,
+schematic), the follower's static gain error is -13.6 % at tt and -51.8 % at
+slow, where the 3 s hold of note 19 read +6.9 % and +5.1 %: that hold was
+under one time constant at slow (29 s there), as the review's case B6 had
+shown. Below the divider corner each bulk node is the mean of its inputs
+only while its pseudo-resistors stay linear; the feedback side wn spans
+75 mV between its inputs at +-50 mV. Three back-to-back pairs in series,
+each device three times as wide (0.45/10 um), were run again on the settled
+testbench: Newton found no operating point at the settled state, because
+the four inner nodes of each stack are TOhm nodes as well, and the settling
+of the follower took minutes where the single pair takes seconds. The row
+stays open.
+
+27. Second-order products on the tone grid
+==========================================
+
+With the extracted MI-OTA in every instance, the response testbench at tt
+read a low-range match error of 11.9 % against the 10 % of the typical row,
+worst on AP at the 8 Hz to 16 Hz tones, where LP's gain ran 0.926, 0.933,
+0.979 and 0.943 from tone to tone (response testbench, extracted). The
+settled state (quiet inputs) holds LP 52 mV above VCM, and with the tones on
+LP moved by about 12 mV over each 0.25 s window: the pseudo-resistors, off
+their zero-bias point, rectify. The tones were every multiple of 4 Hz that
+the list held, so each product of two tones at their difference or sum fell
+on another tone, most at the lowest, where a bulk node passes them with the
+least loss. A fit of every 4 Hz multiple to the record showed 0.05 mV to
+0.1 mV at the multiples that carry no tone, against 5 mV to 6 mV per tone.
+
+The tones are now odd multiples of a 2 Hz base (2 Hz to 398 Hz in the low
+range, 0.5 s window), so that no second-order product lands on a tone, and
+the record runs 0.35 s before the window as before. The same state then
+reads 8.3 % (low range, the LP gain smooth from 0.973 to 0.916 between 10 Hz
+and 50 Hz) and 7.5 % (high range), with f0 99.3 Hz and 997 Hz and Q 0.684
+and 0.700 (response testbench, extracted, tt). What is left is the whole
+filter's passband gain of 0.94 to 0.97 (LP, BS and AP) and HP's phase at
+2 f0.
+
+28. The settled state at the slow corner
+========================================
+
+At slow (ss, 0.6 V, 0 C) the bulk nodes of the whole filter settle with a
+time constant of 47 s in the low range and 20 s in the high range. Settled
+for 294 s and 120 s (6.2 and 6.0 time constants, bulk drift 0.08 mV over
+the last fifth; response testbench at 20 ms steps, extracted), the filter
+sits far from VCM: in the low range LP at -173 mV, BP at -168 mV, HP at
+-24 mV and BS at -139 mV, and the response reads f0 145 Hz, Q 0.58 and a
+match error of 107 % (high range 1109 Hz, Q 0.52, 113 %). From power-up the
+same corner works for the first second: the distortion testbench reads LP
+1.9 mV below VCM and 0.27 % THD in the low range 0.4 s after power-up
+(offset run, nominal sample). After 40 s of settling LP had reached 242 mV
+below VCM in the low range.
+
+The cause is the DC path of the integrators. Below the divider corner each
+bulk node follows its inputs only through the back-to-back pseudo-resistors,
+whose conductance falls steeply once a few UT lie across them. gm1's bulk
+nodes settle 3.6 mV apart (wp1 0.2635 V, wn1 0.2671 V) and gm2's 2.1 mV
+apart; to balance them through the one pseudo-resistor from BP, BP has to
+move far enough to drive that pair into its flat region (its inner node
+sits at 0.19 V against 0.28 V in the other pairs), and the loop settles
+there. The nodes hold 14 fS at slow, so the currents that set this state
+are below 1 fA, far under ngspice's abstol (1 pA) and chgtol (10 fC): the
+state is stationary in the transient, and the operating point solved with
+the bulk nodes held there reproduces it with hold currents under 1 fA, but
+it is not shown to be independent of the simulator's tolerances. Settling
+at 5 ms steps, which the small-signal testbenches use, would take an
+estimated 18 minutes for the response testbench alone, so the response
+testbench settles for at most 40 s (benches/settle.py) and prints how many
+time constants it had; at slow it then reads the LP phase through -90
+degrees at 239 Hz and no Q or match error (sign-off run, extracted).
+
+A fix needs either a smaller bulk-referred offset in the integrators, whose
+NMOS copies work without their 4 UT margin at slow (note 25), or
+pseudo-resistors whose linear range covers the offset, such as several
+pairs in series (note 26 shows what that costs the operating points). Neither
+was done; the slow rows stay open with this analysis.
+
+29. Offset and distortion under mismatch at slow
+================================================
+
+``make offset-run`` ran the distortion testbench at slow with VCM at
+0.325 V for 30 mismatch seeds (extracted MI-OTA, 2026-12-24). Sample 2
+stopped with 'timestep too small' in the well diode of wp1 at 5.4 ms, where
+the supply ramp ends; the distortion testbench has no second try at a
+smaller step, unlike the settled testbenches' power-up. The other 29 give,
+0.4 s (low range) and 40 ms (high range) after power-up:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Range
+   * - LP DC from VCM, low range
+     - -6.0 mV
+     - 103 mV
+     - -196 mV to +177 mV
+   * - AP DC from VCM, low range
+     - -2.5 mV
+     - 104 mV
+     - -227 mV to +183 mV
+   * - LP DC from VCM, high range
+     - -10.7 mV
+     - 87 mV
+     - -162 mV to +153 mV
+   * - THD at 100 mVpp, low range
+     - 4.3 %
+     - 5.8 %
+     - 0.17 % to 16.7 %
+   * - THD at 100 mVpp, high range
+     - 3.1 %
+     - 4.6 %
+     - 0.02 % to 14.7 %
+
+The nominal sample reads LP 1.9 mV and 15.9 mV below VCM and 0.27 % and
+0.16 % THD. The LP offset's 3 sigma is 309 mV against the aim of 100 mV
+(row lp_offset_mismatch), and 17 of 29 samples pass 1 % THD in one range
+or both (14 in the low range, 12 in the high); THD follows the offset
+(correlation 0.86 between |LP DC| and low-range THD). If gm6 and gm3 alone
+set LP's DC, each counting about 3.3 times from its bulk node, 103 mV at LP
+is about 22 mV sigma per OTA at the bulk node (arithmetic, not a run),
+above the 16 mV that the change review estimated with the copies setting
+most of it (V4). The areas of note 22 did not reach the offset budget; the
+next step is series NMOS copies, not done.
+
+30. Figures from a failing sample
+=================================
+
+In the sign-off run of 2026-12-24 (extracted), 17 of the 30 mismatch
+samples of the response testbench gave no f0 ratio: the testbench stopped
+at the first figure it could not read, most often because f0 lay where
+f0/10 or 2 f0 fell outside the tones, or because the biquad fit did not
+converge. The post-processing now prints f0 from the LP phase at -90
+degrees, or from one biquad fitted over every tone where the phase never
+gets there, and leaves out only the Q and match error that it cannot read,
+saying why; the rows that read those then fail as not measured. On the same
+records 25 of 30 samples give a ratio, from 2.57 to 22.5. Sample 2 timed
+out; in two the fit puts f0 outside the tones and in two it does not
+converge, which gives no f0.

@@ -7,9 +7,12 @@ only the specification and the plan. A second review of the plan later added
 three cases (C1 to C3). Each finding below gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers
 it. "Not run yet" means exactly that: no simulation covers the finding so far.
-Figures are from ngspice runs of the schematic (no block is drawn yet) at
-the typical corner (tt, 0.65 V, 27 C) unless a corner is named; the runs
-are the testbenches named in the last column, run by signoff.
+Figures in sections 1 and 2 are from ngspice runs of the first build's
+schematic, before any block was drawn; figures in sections 3 to 5 are from
+the second build, with the drawn MI-OTA's extracted netlist in every
+instance where the text says extracted. All are at the typical corner (tt,
+0.65 V, 27 C) unless a corner is named, and come from the testbenches named
+in the last column, run by signoff.
 
 1. Findings
 ===========
@@ -58,17 +61,20 @@ The table lists every finding with its coverage.
      - high
      - ddnwpsub sized to the drawn well on every wp and wn; gmin 1e-15 S; the
        sources sit within 50 mV of the bulk by the VBG replica.
-     - divider testbench: bulk shift -23 mV (low) and +34 mV (high) at tt; a
-       gmin of 1e-16 S moves the bulk nodes by 6 mV at tt, the size of
-       Newton's 5 mV tolerance there (design note 13).
+     - divider testbench, from a settled state at every corner (design
+       note 21), prints the bulk shifts. The first build's check at a gmin
+       of 1e-16 S is no longer made: an operating point with the bulk nodes
+       held cannot move them, and a second settling at the lower gmin was
+       not run.
    * - R5
      - An input-pair offset counts about 23 times at an MI input, so LP
        carries 36 mV to 65 mV sigma.
      - high
      - Not fixed. The mismatch runs of the response testbench confirm the
        case: some samples hold LP, BS and AP 130 mV to 240 mV from VCM.
-     - Offset run (30 seeds at slow): not run yet, on the pending list;
-       f0_ratio_mismatch is open.
+     - Offset run (30 seeds at slow, second build, extracted): LP 103 mV
+       sigma in the low range (design note 29); rows lp_offset_mismatch and
+       f0_ratio_mismatch are open.
    * - R6
      - A VBG replica carrying the range current compresses the f0 ratio to
        9.47 to 9.55.
@@ -120,8 +126,8 @@ The table lists every finding with its coverage.
      - high
      - Confirmed: the well leakage is a hundred times the plan's (design note
        5) and mismatch samples rail (R5). Not fixed.
-     - divider testbench; the offset run and THD under mismatch at slow: not
-       run yet, on the pending list.
+     - divider testbench; the offset run (design note 29: 17 of 29 samples
+       over 1 % THD at slow); rows lp_offset_mismatch and thd_mismatch.
    * - C3
      - A VCM made by a divider from VDD leaves about 6 dB of supply
        rejection.
@@ -155,3 +161,284 @@ corners' picture: VCM in this window moves neither failure.
    * - supply
      - no value: no operating point (design note 13)
      - -1.1 dB (low range) and 13.3 dB (high range)
+
+3. MI-OTA change after the first build
+======================================
+
+3.1 The change
+--------------
+
+The MI-OTA keeps its topology: a bulk-driven lv PMOS pair with triode
+degeneration at m = 0.5, PMOS current sources with self-cascodes, NMOS diodes
+with regulated-cascode copies at 1.5 Iset, a self-cascoded PMOS output mirror,
+and three equal cap_cmim inputs a side, each biased by one back-to-back pair
+of cut-off lv PMOS with their wells at VDD. The following was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Part
+     - Before
+     - After
+   * - Input pair and degeneration
+     - XM1, XM2 8/0.5 um (2 fingers), XM11, XM12 4/0.5 um, one n-well a side
+     - each side split in two halves (XM1a, XM1b 4/0.5 um, XM11a, XM11b
+       2/0.5 um), each half in its own n-well; wells placed A B B A with
+       identical straps, dummy gates outside the wells
+   * - NMOS diodes and copies
+     - XM3, XM4 6/6 um; XM5, XM6 9/6 um; boosters XMa5, XMa6 1.5/6 um
+     - XM3, XM4 10/10 um; XM5, XM6 15/10 um; XMa5, XMa6 2.5/10 um (same W/L,
+       2.8 times the area)
+   * - PMOS sources and ib diode
+     - XM7, XM8, XM13 4/8 um with 10/1 um cascodes; XM16, XM17 1/8 um
+     - XM7, XM8, XM13 16/8 um (4 fingers) with 40/1 um cascodes; XM16, XM17
+       4/8 um with 10/1 um cascodes (W/L four times, area four times)
+   * - PMOS output mirror
+     - XM9, XM10 20/4 um in one finger with 50/1 um cascodes
+     - XM9, XM10 20/2 um in 4 fingers for the n-well ties (W/L 10, for the
+       slow corner's headroom, design note 25), the same cascodes
+   * - Well diodes at the top level
+     - one ddnwpsub of 6 x 5 um a side
+     - two ddnwpsub a side, each of one drawn half-well (5.8 x 6.78 um)
+   * - Pseudo-resistors, cascodes, bulk-node bias
+     - unchanged
+     - unchanged (the options tried for the slow-corner headroom and the
+       fast-corner leakage are in the design notes)
+
+The small-signal testbenches (supply, stability, divider, ota, the .noise
+run) now start from a settled state: a 20 ms power-up at a 50 us step cap,
+then a transient with constant sources at steps of at most 5 ms for at
+least five time constants of the slowest bulk node, then the operating
+point solved with every node set to the settled state and every bulk node
+held there through 1 GOhm in series with 1e20 H. The response testbench's
+record starts from the same settling, cut at 40 s (design note 28).
+
+3.2 Review of the change
+------------------------
+
+The change was reviewed by one reviewer with no part in it, who had only
+the specification, the text above and the cell netlist before and after,
+and worked by reading and arithmetic on the kit's model cards, with no
+simulation. In the version reviewed the pair halves were 8/1 um and the
+PMOS mirror was twice its width. The findings, and what was done, are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - V1
+     - Two wells a side double the well leakage (0.70 pA a side at 70 C
+       against 0.31 pA); the excess forward-biases the pair's sources and
+       puts the bulk corner near 6 Hz.
+     - high
+     - The pair halves went back to 4/0.5 um, which drew the wells at
+       5.8 x 6.78 um (25.2 um of perimeter each). Two wells a side stay,
+       because a merged well unbalances wp against wn (B9). The fast corner
+       stays open (B2, B3).
+     - divider testbench at fast; design notes 21 and 23
+   * - V2
+     - The larger pair adds about 60 fF to each bulk node, so the divider
+       gain falls from 0.305 to 0.273 and f0 by 10 %.
+     - medium
+     - The pair went back to its first size (V1). Response at tt with the
+       larger pair: f0 93.8 Hz, with the first size see the README.
+     - response testbench
+   * - V3
+     - XM9c at twice the width adds 57 fF on the output and doubles the d5
+       capacitance, taking 26 % from the followers' bandwidth.
+     - medium
+     - XM9, XM10 and their cascodes went back to 20 um and 50/1 um wide.
+       With the wider mirror the low-range match error had risen from 6.2 %
+       to 9.4 % at tt. For the slow corner's headroom (B1) XM9 and XM10
+       were later shortened to 20/2 um, which keeps the width.
+     - response and stability testbenches
+   * - V4
+     - The NMOS copies still set the offset (15.1 mV of 16.4 mV referred to
+       the bulk), so four times the pair area buys little.
+     - medium
+     - Agreed. The copies are at the largest W/L = 1 device that one
+       finger length allows (10/10 um); more area needs series devices,
+       which was not done. The offset rows stay open.
+     - offset run; rows lp_offset_mismatch and f0_ratio_mismatch
+   * - V5
+     - In an A B B A row wp runs over the B wells and wn does not, about
+       2 fF of difference.
+     - low
+     - No change: the drawn straps of wp and wn are identical Metal3 lines
+       of the same length, with two vias each (layout/mi_ota.tcl).
+     - LVS of mi_ota; extracted netlist
+   * - V6
+     - Stated figures disagree with the netlist: W/L of the sources grew
+       four times, not two; the copy error is 0.9 %, not 0.3 %.
+     - low
+     - Corrected in this table and in the netlist comments.
+     - reading of cells/mi_ota.spice
+
+The reviewer found sound: the finger counts and ratios, the junction areas,
+the headroom at ss, 0.6 V, 0 C and 100 nA on the nodes that the resizing
+moves (ib about 37 mV higher), the power, the degeneration devices' zero
+first-order offset, the regulated-cascode booster's phase margin and the
+bulk-node hold of the testbenches, which is open in AC and .noise.
+
+4. Coverage of the first build's review
+=======================================
+
+The review of the first build found B1 to B10. The table gives, for each,
+what was done and the test or run that covers it. Figures are from the runs
+named in doc/design_notes.rst (notes 21 to 26) and, where the README names
+it, from the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - B1
+     - Slow, high range: the NMOS stacks collapse (match error 97 %).
+     - XM9, XM10 at W/L 10 and the NMOS diodes and copies at 10 um: the
+       slow high range's match error falls to about 9 % and the f0 ratio
+       to about 9.6 (response testbench, schematic, unsettled record). The
+       4 UT margin at 10 Iset is still -55 mV on XM5c; five variants that
+       reach it break the copies at Iset (design note 25). In the sign-off
+       run (extracted) the slow distortion testbench reads 0.28 % THD in
+       the high range 40 ms after power-up, but one OTA's gm ratio is 9.45
+       at slow, and the settled slow filter fails in both ranges for
+       another cause (design note 28). Open.
+     - ota testbench prints vds_margin_low_mv, vds_margin_high_mv and the
+       device at every corner; response and distortion at slow; f0_ratio
+   * - B2
+     - Fast, low range: the filter sits 200 mV off VCM; the bulk corner is
+       near 40 Hz.
+     - The bulk node's current and conductance were broken down by device
+       at fast in a settled state (design note 23): the pair's gate-edge
+       junctions and the pseudo-resistors each hold about 50 pS. A
+       compensating junction and a quarter-width pair were tried; neither
+       reaches f0/30. Open, with the analysis.
+     - divider testbench prints bulk shifts, corners and the follower's
+       offset at every corner; ota testbench at fast
+   * - B3
+     - The 0.1 Hz divider corner at 70 C is bounded by leakage over node
+       capacitance.
+     - Bounded as the review gives; the drawn wells (5.8 x 6.78 um, two a
+       side) are in the well diodes, whose share is 0.004 pS. The
+       pseudo-resistors' own 17.6 pS at zero current already sets 4 Hz.
+       Open, with the analysis (design note 23) and the attempts of B2.
+     - divider testbench at every corner, settled
+   * - B4
+     - Mismatch: the mirrors set the LP offset (145 mV sigma).
+     - NMOS mirror area 2.8 times, the pair's sources four times (design
+       note 22); the copies are at the largest one-finger device. More
+       area needs series devices, not done. The offset run gives LP
+       103 mV sigma at slow (design note 29). Open.
+     - offset run (make offset-run); rows lp_offset_mismatch,
+       thd_mismatch and f0_ratio_mismatch
+   * - B5
+     - Small-signal testbenches accept operating points with 100 pA of
+       KCL error.
+     - Every small-signal testbench, the .noise run and the transient
+       testbenches start from a settled state, with every bulk node held
+       there; each prints bulk_error (under 0.02 mV in the runs of design
+       note 21) and fails over 1 mV.
+     - benches/settle.py in the supply, stability, divider, ota, response,
+       distortion, dynamic_range and follower_dc testbenches
+   * - B6
+     - Settling at slow outgrows fixed holds and step caps.
+     - Settling runs with no step cap given (the print step, which ngspice
+       takes as its largest step, is a thousandth of the run or 50 ms) for
+       at least five measured time constants, until the drift over the
+       last fifth is under 1 mV; the follower_dc hold is replaced by two
+       settled states, which read -13.6 % at tt and -51.8 % at slow.
+     - every settled testbench prints settle, tau, settle_over_tau and
+       bulk_drift for each range
+   * - B7
+     - PSR: four OTAs add their supply errors coherently.
+     - Settled, the filter rejects 10.6 dB at DC and 24.7 dB in mid-band
+       (low range, tt, schematic) and 8.2 dB and 12.0 dB in the sign-off
+       run (extracted); one OTA rejects 41 dB in mid-band and falls below
+       10 Hz, which points at the pseudo-resistors' wells on VDD. Wells on
+       the inputs gave no operating point. Open.
+     - supply testbench; ota testbench prints psr_ota_low_db and
+       psr_ota_high_db
+   * - B8
+     - DR: parallel integrator inputs alone stop at 39 dB.
+     - Not changed in this build: 36.0 dB at tt in the sign-off run
+       (extracted). Open.
+     - dynamic_range testbench from a settled state
+   * - B9
+     - A common-centroid pair with merged wells unbalances the well
+       leakage.
+     - Four equal wells A B B A with identical straps; wp and wn carry
+       21.2 and 21.4 fF of wiring, 0.22 fF between them.
+     - LVS of mi_ota; the extracted netlist; the well-strap fault
+   * - B10
+     - The follower's static gain is 2.6 % off with three pairs.
+     - Settled, the single pair reads -13.6 % at tt; three pairs in
+       series gave no settled operating point (design note 26). Open.
+     - follower_dc testbench (row follower_static_gain)
+
+5. Records of the second build
+==============================
+
+5.1 Crossings
+-------------
+
+``make crossings`` ran the shortest testbench of each block (ota for the
+MI-OTA, power for the bias bank and the whole filter's current, response
+for the filter) once at each crossing of records/crossings.toml, on
+2026-12-24, with the extracted MI-OTA. It is a record outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 27 18 36
+
+   * - Crossing
+     - ota (low / high range)
+     - power
+     - response
+   * - ss, 0 C, 0.6 V, bcs capacitors
+     - gm 9.54 / 90.2 nS, ratio 9.45 (missed, 9.5 to 10.5); margin at
+       Iset +42.5 mV, at 10 Iset -55.1 mV; one OTA's PSR 5.7 / 21.5 dB
+     - 411 nW, 3.88 uW
+     - f0 149 / 1320 Hz, Q 0.59 / 0.62, match error 84 % / 106 %: the
+       record starts after 40 s of settling, 1.2 and 3.3 time constants
+       (design note 28)
+   * - ff, 70 C, 0.7 V, wcs capacitors, VCM 0.35 V
+     - gm 1.71 / 71.0 nS, ratio 41.4 (missed); margin -84.3 / -35.8 mV
+     - 530 nW (above the 500 nW of the typical row), 4.59 uW
+     - no value: the high range's settling did not finish within the
+       testbench's 20 minutes
+   * - ff, 70 C, 0.6 V, bcs capacitors
+     - gm 1.65 / 67.2 nS, ratio 40.7 (missed); margin -85.0 / -35.9 mV
+     - 452 nW, 3.93 uW
+     - no value: as above
+   * - ss, 0 C, 0.6 V, wcs capacitors, VCM 0.325 V
+     - gm 9.78 / 92.4 nS, ratio 9.45 (missed); margin +42.5 / -55.1 mV
+     - 411 nW, 3.88 uW
+     - no value: the biquad fit did not converge on the low range's record,
+       which starts 0.71 time constants into settling
+
+The crossings repeat the nominal corners' failures and add two: the gm ratio
+at the slow crossings sits just under 9.5 (the headroom of B1 at 10 Iset),
+and the quiescent power at ff, 70 C and 0.7 V is 530 nW, above the 500 nW
+that the specification sets at typical. Neither was mended; both stand on
+the pending list under the crossings entry.
+
+5.2 Offset run
+--------------
+
+``make offset-run`` (30 mismatch seeds at slow with VCM at 0.325 V, the
+distortion testbench, extracted MI-OTA) gave figures for 29 samples; one
+stopped in the well diode at the end of the supply ramp. LP sits -6.0 mV
+from VCM on average with 103 mV sigma in the low range (3 sigma 309 mV
+against 100 mV), and 17 of 29 samples pass 1 % THD at 100 mVpp. Design
+note 29 gives the table.
