@@ -28,44 +28,64 @@ Transconductance Amplifiers", Technologies 2026, section 2.1).
 
 ## Results
 
-The figures below come from one `signoff run signoff/smiquad.toml` of the
-schematic (no block is drawn or extracted yet) on 2026-12-24, the run that
-CI repeats; "no value" means the run gave none, and the reason is on the
-pending list. The corners are tt (0.65 V, 27 °C), slow (ss, 0.6 V, 0 °C)
-and fast (ff, 0.7 V, 70 °C).
+The figures below come from one `signoff run signoff/smiquad.toml` on
+2026-12-24, the run that CI repeats, with the drawn MI-OTA's extracted
+netlist in every instance and the bias bank as its schematic ("extracted"
+below). "No value" means the run gave none; the reason is on the pending
+list. The corners are tt (0.65 V, 27 °C), slow (ss, 0.6 V, 0 °C) and fast
+(ff, 0.7 V, 70 °C).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| f0, low range | 65 Hz to 135 Hz | 105.4 Hz | 106.2 Hz | no value |
-| f0, high range | 650 Hz to 1350 Hz | 1042 Hz | 1416 Hz (missed) | no value |
-| f0 ratio | 9.5 to 10.5 | 9.88 | 13.3 (missed) | no value |
-| f0 ratio, 30 mismatch samples, 3 sigma | 9.2 to 10.8 | 15 of 30 samples give no value (missed) | | |
-| Q, low range | 0.601 to 0.813 | 0.698 | 0.692 | no value |
-| Q, high range | 0.601 to 0.813 | 0.692 | 0.658 | no value |
-| Five responses against one ideal biquad, typical | 10 % at most | 6.2 % (met) | | |
-| Five responses, every corner | 15 % at most | 6.2 % | 97 % (missed) | no value |
-| Divider corner | 0.1 Hz at most | 0.46 Hz (missed) | no value | 41 Hz (missed) |
-| THD at 100 mVpp, low range | 1 % at most | 0.20 % | 0.18 % | 1.91 % (missed) |
-| THD at 100 mVpp, high range | 1 % at most | 0.085 % | 13.1 % (missed) | 0.45 % |
-| PSR, low range | 30 dB at least | 19.5 dB (missed) | no value | -1.2 dB (missed) |
-| PSR, high range | 30 dB at least | 19.7 dB (missed) | no value | 13.2 dB (missed) |
-| PSR, 10 mismatch samples each | 30 dB at least | no value (missed) | | |
-| Dynamic range, low range | 40 dB at least | 36.4 dB (missed) | no value | no value |
-| Quiescent power, low range | 500 nW at most | 452 nW (met) | | |
-| Quiescent power, high range | 5 µW at most | 4.29 µW (met) | | |
-| Follower and summer phase margin | 60° at least | 86.1° | no value | no value |
-| Filter loop phase margin | 45° at least | 63.9° | no value | no value |
+| f0, low range | 65 Hz to 135 Hz | 99.3 Hz | no value | no value |
+| f0, high range | 650 Hz to 1350 Hz | 997 Hz | no value | no value |
+| f0 ratio | 9.5 to 10.5 | 10.04 | no value | no value |
+| f0 ratio, 30 mismatch samples, 3 sigma | 9.2 to 10.8 | 25 samples from 2.57 to 22.5, 5 with no value (missed) | | |
+| Q, low range | 0.601 to 0.813 | 0.684 | no value | no value |
+| Q, high range | 0.601 to 0.813 | 0.700 | no value | no value |
+| Five responses against one ideal biquad, typical | 10 % at most | 8.3 % (met) | | |
+| Five responses, every corner | 15 % at most | 8.3 % | no value | no value |
+| Divider corner | 0.1 Hz at most | 0.43 Hz (missed) | 0.029 Hz | 39.3 Hz (missed) |
+| THD at 100 mVpp, low range | 1 % at most | 0.36 % | 0.18 % | 10.9 % (missed) |
+| THD at 100 mVpp, high range | 1 % at most | 0.19 % | 0.28 % | 0.27 % (met) |
+| PSR, low range | 30 dB at least | 8.2 dB (missed) | 31.8 dB | no value |
+| PSR, high range | 30 dB at least | 12.0 dB (missed) | 5.6 dB (missed) | no value |
+| PSR, 10 mismatch samples each | 30 dB at least | -12.5 to 36.6 dB and -20.2 to 30.3 dB (missed) | | |
+| Dynamic range, low range | 40 dB at least | 36.0 dB (missed) | no value | no value |
+| Quiescent power, low range | 500 nW at most | 448 nW (met) | | |
+| Quiescent power, high range | 5 µW at most | 4.25 µW (met) | | |
+| Follower and summer phase margin | 60° at least | 85.6° | no value | no value |
+| Filter loop phase margin | 45° at least | 64.0° | no value | no value |
 | Model f0 against the transistor filter | 5 % at most | not built | | |
-| Follower static gain error at ±50 mV (own row) | ±2 % | +6.9 % (missed) | +5.1 % (missed) | -32.9 % (missed) |
-| One MI-OTA's gm at 10 Iset over Iset (own row) | 9.5 to 10.5 | 9.70 | no value | 38.4 (missed) |
+| Follower static gain error at ±50 mV (own row) | ±2 % | -16.4 % | -71.5 % | -67.0 % (missed) |
+| One MI-OTA's gm at 10 Iset over Iset (own row) | 9.5 to 10.5 | 10.06 | 9.45 | 45.1 (missed) |
+| LP DC offset, 10 samples at slow, 3 sigma (own row) | ±100 mV | | 239 mV, 9 samples (missed) | |
+| THD under mismatch, 10 samples at slow (own row) | 1 % at most | | 3 of 9 over 1 % (missed) | |
+| Q at typical (own row) | 0.601 to 0.813 | 0.684 (met) | | |
 
-The slow corner's high range runs out of headroom in the OTA's NMOS stack,
-and at the fast corner the kit's well leakage sets the bulk nodes; both are
-described in doc/design_notes.rst. At tt the filter does its job: the five
-responses in both ranges match one ideal biquad within 6.2 %, on 452 nW in
-the low range and 4.29 µW in the high range. One MI-OTA at tt (ota testbench) has 9.15 nS at
-Iset and 88.8 nS at 10 Iset, with 1.07 mVrms of input noise from 1 Hz to
-200 Hz.
+At tt the filter does its job: the five responses in both ranges match one
+ideal biquad within 8.3 %, on 448 nW in the low range and 4.25 µW in the
+high range. At slow the filter works for the first second after power-up
+(THD 0.18 %) and then drifts over minutes to a state with LP 170 mV to
+240 mV below VCM, because the bulk nodes' DC runs through pseudo-resistors
+that saturate; at fast the kit's junction leakage sets the bulk nodes. Both,
+the mismatch offsets and the supply rejection are described in
+doc/design_notes.rst (notes 21 to 29) and doc/design_review.rst. One MI-OTA
+at tt (ota testbench, extracted) has 8.55 nS at Iset and 86.0 nS at
+10 Iset, with 1.06 mVrms of input noise from 1 Hz to 200 Hz.
+
+The drawn MI-OTA (layout/mi_ota.tcl, 164 µm by 93.6 µm) passes the kit's
+DRC and an LVS match in `signoff run signoff/mi_ota.toml`, whose row, the
+input follower's phase margin at every corner in both ranges, is met:
+
+![MI-OTA layout](doc/mi_ota_layout.png)
+
+That sign-off run of signoff/smiquad.toml took 98 minutes on six of the
+machine's 8 cores, against CI's aim of 30 minutes for everything: the 30
+mismatch samples of the response testbench (4 to 18 minutes each) and the
+settling at the slow and fast corners, several of which end at their
+20-minute time-out, set it. `scripts/bench_times.py` prints each testbench's run time at the
+end of the sign-off.
 
 The open rows, with their best figures and reasons, are listed in
 `signoff/pending`, which CI prints at the end of every run.
@@ -90,10 +110,15 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 | `make setup all` | installs the Python packages, regenerates the generated netlists, checks them against the committed ones, and runs `signoff run` on each configuration in `signoff/` |
 | `make setup test` | installs the Python packages and runs the measurement tests (pytest) |
 
-`.ci/run` runs both and prints `signoff/pending`. While designing, `make sim
+`.ci/run` runs both and prints `signoff/pending`. `make all` also builds the
+MI-OTA layout into build/gds (Magic), checks it with scripts/rules.py, and
+signs it off with signoff/mi_ota.toml. While designing, `make sim
 BENCH=response CORNER=tt` runs one testbench at one corner, and `make
-vcm-runs` repeats the supply and response testbenches with VCM at 0.325 V on
-the 0.6 V and 0.7 V corners (a record outside CI).
+layout-png` redraws doc/mi_ota_layout.png. Records outside CI: `make
+vcm-runs` (supply and response with VCM at 0.325 V on the 0.6 V and 0.7 V
+corners), `make offset-run` (30 mismatch seeds at slow with VCM at 0.325 V)
+and `make crossings` (each block's shortest testbench at the crossings of
+records/crossings.toml); their results are in doc/design_review.rst.
 
 The project needs the sign-off command `signoff`, with ngspice and the IHP
 SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only
@@ -108,7 +133,10 @@ The repository is laid out as follows.
 |---|---|
 | `cells/mi_ota.spice` | three-input bulk-driven OTA cell |
 | `cells/bias_bank.spice` | mirror bank, RANGE decoder and VBG replica servo (generated by `scripts/gen_bias_bank.py`) |
-| `cells/smiquad.spice` | top level, well diodes and wire loads |
+| `cells/smiquad.spice` | top level, well diodes sized from the drawn wells, and the wire loads between the cells |
+| `layout/mi_ota.tcl` | MI-OTA layout, a Magic Tcl script on the kit's device generators |
+| `scripts/rules.py` | own check of LU.b and the wide-line spacing rules on the built GDS |
+| `records/` | the crossing corners (records/crossings.toml) |
 | `cells/cap_arrays.spice` | C1 and C2 unit arrays (generated by `scripts/gen_cap_arrays.py`) |
 | `benches/` | ngspice testbenches, one per row group, the OTA block testbench, and their post-processing (`benches/tones.spi` generated by `scripts/gen_tones.py`) |
 | `measure/` | measurements in Python (numpy, scipy), tested in `tests/` |
