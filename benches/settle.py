@@ -31,12 +31,12 @@ PWL = re.compile(r"\s+pwl\s*\([^)]*\)", re.I)
 
 # ------------------------------------------------------------ settling plan
 # The power-up runs at a step cap, without which the kit's well diode stops
-# the ramp with 'timestep too small'. Settling then runs from that
-# state with constant sources and no step cap, at least five time constants
-# of the slowest bulk node measured at the settled point. A short first
-# settling run is extended by five time constants from where it ended, at
-# most five times, until the bulk nodes drift less than 1 mV over the last
-# fifth of the run.
+# the ramp with 'timestep too small'. Settling then runs from that state
+# with constant sources at steps of at most 5 ms (below), for at least five
+# time constants of the slowest bulk node measured at the settled point. A
+# short first settling run is extended by five time constants from where it
+# ended, at most five times, until the bulk nodes drift less than 1 mV over
+# the last fifth of the run.
 POWERUP = "tran 50u 20m 0 {cap} uic"
 # the ramp has stopped in that diode at a 50 us cap too, at slow, so two
 # smaller caps are tried before the testbench fails
@@ -47,8 +47,9 @@ EXTENSIONS = 5
 # tone fit takes a cubic drift out of the record, so it settles for at most
 # 40 s. Five time constants at slow (about 47 s each in the low range) take
 # an estimated 18 minutes at 5 ms steps, which the corners and the 30 mismatch
-# samples cannot afford; at 20 ms steps the settling at tt and fast stalled
-# for over ten minutes. The bench prints how many time constants it had.
+# samples cannot afford; one try at 20 ms steps stalled for over ten minutes
+# at tt and fast (at fast the 5 ms settling has stalled as well). The bench
+# prints how many time constants it had.
 TRANSIENT_SETTLING_S = 40.0
 # ngspice takes the print step as its largest step. At a two-hundredth of
 # the run the slow corner's well diode stopped it with 'timestep too small'.

@@ -345,19 +345,24 @@ it, from the sign-off run.
    * - B5
      - Small-signal testbenches accept operating points with 100 pA of
        KCL error.
-     - Every small-signal testbench, the .noise run and the transient
-       testbenches start from a settled state, with every bulk node held
-       there; each prints bulk_error (under 0.02 mV in the runs of design
-       note 21) and fails over 1 mV.
+     - Every small-signal testbench and the .noise run start from a
+       settled state, with every bulk node held there; each prints
+       bulk_error (under 0.02 mV in the runs of design note 21) and fails
+       over 1 mV. The response record starts after at most 40 s of the same
+       settling (design note 28); the distortion testbench starts from
+       power-up, which its mismatch samples at slow can afford.
      - benches/settle.py in the supply, stability, divider, ota, response,
-       distortion, dynamic_range and follower_dc testbenches
+       dynamic_range and follower_dc testbenches
    * - B6
      - Settling at slow outgrows fixed holds and step caps.
-     - Settling runs with no step cap given (the print step, which ngspice
-       takes as its largest step, is a thousandth of the run or 50 ms) for
-       at least five measured time constants, until the drift over the
-       last fifth is under 1 mV; the follower_dc hold is replaced by two
-       settled states, which read -13.6 % at tt and -51.8 % at slow.
+     - Settling runs at a print step, which ngspice takes as its largest
+       step, of a thousandth of the run or 5 ms (design note 21) for at
+       least five measured time constants, until the drift over the last
+       fifth is under 1 mV; a testbench that can't settle fails. At slow
+       and fast several testbenches reach their 20-minute time-out while
+       settling (sign-off run). The follower_dc hold is replaced by two
+       settled states, which read -13.6 % at tt and -51.8 % at slow
+       (schematic), -16.4 % and -71.5 % in the sign-off run (extracted).
      - every settled testbench prints settle, tau, settle_over_tau and
        bulk_drift for each range
    * - B7
