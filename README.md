@@ -37,12 +37,12 @@ list. The corners are tt (0.65 V, 27 °C), slow (ss, 0.6 V, 0 °C) and fast
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| f0, low range | 65 Hz to 135 Hz | 99.3 Hz | no value | no value |
-| f0, high range | 650 Hz to 1350 Hz | 997 Hz | no value | no value |
-| f0 ratio | 9.5 to 10.5 | 10.04 | no value | no value |
+| f0, low range | 65 Hz to 135 Hz | 99.3 Hz | 239 Hz (missed; no value in the run above, given by the CI run) | no value |
+| f0, high range | 650 Hz to 1350 Hz | 997 Hz | 1242 Hz (CI run) | no value |
+| f0 ratio | 9.5 to 10.5 | 10.04 | 5.20 (missed, CI run) | no value |
 | f0 ratio, 30 mismatch samples, 3 sigma | 9.2 to 10.8 | 25 samples from 2.57 to 22.5, 5 with no value (missed) | | |
 | Q, low range | 0.601 to 0.813 | 0.684 | no value | no value |
-| Q, high range | 0.601 to 0.813 | 0.700 | no value | no value |
+| Q, high range | 0.601 to 0.813 | 0.700 | 0.63 (CI run) | no value |
 | Five responses against one ideal biquad, typical | 10 % at most | 8.3 % (met) | | |
 | Five responses, every corner | 15 % at most | 8.3 % | no value | no value |
 | Divider corner | 0.1 Hz at most | 0.43 Hz (missed) | 0.029 Hz | 39.3 Hz (missed) |
@@ -68,9 +68,9 @@ ideal biquad within 8.3 %, on 448 nW in the low range and 4.25 µW in the
 high range. At slow the filter works for the first second after power-up
 (THD 0.18 %) and then drifts over minutes to a state with LP 170 mV to
 240 mV below VCM, because the bulk nodes' DC runs through pseudo-resistors
-that saturate; at fast the kit's junction leakage sets the bulk nodes. Both,
-the mismatch offsets and the supply rejection are described in
-doc/design_notes.rst (notes 21 to 29) and doc/design_review.rst. One MI-OTA
+that saturate; at fast the kit's junction leakage sets the bulk nodes. These
+two causes, the mismatch offsets and the supply rejection are described in
+doc/design_notes.rst (notes 21 to 30) and doc/design_review.rst. One MI-OTA
 at tt (ota testbench, extracted) has 8.55 nS at Iset and 86.0 nS at
 10 Iset, with 1.06 mVrms of input noise from 1 Hz to 200 Hz.
 
@@ -81,11 +81,16 @@ input follower's phase margin at every corner in both ranges, is met:
 ![MI-OTA layout](doc/mi_ota_layout.png)
 
 That sign-off run of signoff/smiquad.toml took 98 minutes on six of the
-machine's 8 cores, against CI's aim of 30 minutes for everything: the 30
+machine's 8 cores. The whole of `.ci/run` on a clean clone, on 8 cores on
+the same day, took about 93 minutes (the smiquad sign-off 82 minutes of
+it, SIGNOFF PASS for mi_ota, SIGNOFF OPEN for smiquad, tests passed; it
+gave the same figures, and at slow the f0 figures marked "CI run", which
+the improved post-processing of design note 30 reads), against CI's aim of
+30 minutes: the 30
 mismatch samples of the response testbench (4 to 18 minutes each) and the
 settling at the slow and fast corners, several of which end at their
-20-minute time-out, set it. `scripts/bench_times.py` prints each testbench's run time at the
-end of the sign-off.
+20-minute time-out, set it. `scripts/bench_times.py` prints each
+testbench's run time at the end of the sign-off.
 
 The open rows, with their best figures and reasons, are listed in
 `signoff/pending`, which CI prints at the end of every run.
