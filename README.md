@@ -83,10 +83,11 @@ input follower's phase margin at every corner in both ranges, is met:
 That sign-off run of signoff/smiquad.toml took 98 minutes on six of the
 machine's 8 cores. The whole of `.ci/run` on a clean clone, on 8 cores on
 the same day, took about 93 minutes (the smiquad sign-off 82 minutes of
-it, SIGNOFF PASS for mi_ota, SIGNOFF OPEN for smiquad, tests passed; it
-gave the same figures, and at slow the f0 figures marked "CI run", which
-the improved post-processing of design note 30 reads), against CI's aim of
-30 minutes: the 30
+it; SIGNOFF PASS for mi_ota, SIGNOFF OPEN for smiquad, tests passed). It
+gave the same figures where they were compared (response at tt, PSR at
+tt, divider corner and gm ratio at fast, DR, follower gain at slow), and
+at slow the f0 figures marked "CI run", which the post-processing of
+design note 30 reads. That is against CI's aim of 30 minutes: the 30
 mismatch samples of the response testbench (4 to 18 minutes each) and the
 settling at the slow and fast corners, several of which end at their
 20-minute time-out, set it. `scripts/bench_times.py` prints each
