@@ -574,3 +574,24 @@ saying why; the rows that read those then fail as not measured. On the same
 records 25 of 30 samples give a ratio, from 2.57 to 22.5. Sample 2 timed
 out; in two the fit puts f0 outside the tones and in two it does not
 converge, which gives no f0.
+
+31. Testbench failures of the settled runs
+==========================================
+
+Three failures of benches/settle.py came up in the runs of notes 27 to 30.
+
+- At slow, the probe's operating point 20 s into settling (response
+  testbench, extracted) fell back to a transient operating point in all 13
+  of its analyses, which the testbench rejects. Newton stopped at its
+  default 100 iterations; with itl1 = 1000 it converged without gmin or
+  source stepping (a copy of the probe deck run by hand), and the probe now
+  runs with itl1 = 1000 at unchanged tolerances.
+- Settling the response testbench at 20 ms steps, tried to reach five time
+  constants at slow, stalled for over ten minutes at tt and fast, so the
+  steps stay at 5 ms and the response record settles for at most 40 s
+  (note 28).
+- At fast the 5 ms settling stalls as well: in the sign-off run the
+  response, supply, stability and dynamic_range testbenches at fast, and
+  stability and dynamic_range at slow, ended at their 20-minute time-out,
+  and their rows have no value there. The cause at fast was not found; the
+  low range sits railed (LP 229 mV above VCM) while it settles. Not fixed.
