@@ -591,7 +591,10 @@ Three failures of benches/settle.py came up in the runs of notes 27 to 30.
   steps stay at 5 ms and the response record settles for at most 40 s
   (note 28).
 - At fast the 5 ms settling stalls as well: in the sign-off run the
-  response, supply, stability and dynamic_range testbenches at fast, and
-  stability and dynamic_range at slow, ended at their 20-minute time-out,
-  and their rows have no value there. The cause at fast was not found; the
-  low range sits railed (LP 229 mV above VCM) while it settles. Not fixed.
+  response, supply and stability testbenches at fast ended at their
+  20-minute time-out in the high range's settling, as did stability and
+  dynamic_range at slow, and their rows have no value there. The cause at
+  fast was not found; the low range sits railed (LP 229 mV above VCM)
+  while it settles. Not fixed. The dynamic_range testbench at fast settles
+  and then finds THD already 10.8 % at its lowest level (clean-clone CI
+  run), so it gives no dynamic range.
