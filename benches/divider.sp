@@ -25,10 +25,6 @@ iwn 0 wn dc 0 ac 0
 .control
 save v(wp) v(wn) v(vcm) v(vinp) v(vinn) v(vi)
 wrdata divider_{$band}_op.txt v(wp) v(wn) v(vcm) v(vinp) v(vinn) v(vi)
-option gmin=1e-16
-op
-wrdata divider_{$band}_op_gmin.txt v(wp) v(wn) v(vcm) v(vinp) v(vinn) v(vi)
-option gmin=1e-15
 foreach side wp wn
   alter i$side acmag=1
   ac dec 10 1u 1k

@@ -598,3 +598,151 @@ Three failures of benches/settle.py came up in the runs of notes 27 to 30.
   while it settles. Not fixed. The dynamic_range testbench at fast settles
   and then finds THD already 10.8 % at its lowest level (clean-clone CI
   run), so it gives no dynamic range.
+
+32. gmin at the slow corner
+===========================
+
+ngspice places gmin across every junction. The settled bulk nodes at slow
+hold about 50 fS (below), so the 1e-15 S of gmin that the sign-off
+configuration set was a sizable part of each node's conductance. The
+divider testbench at slow (drawn MI-OTA, extracted) gave, in the sign-off
+run of 2026-12-24 for 1e-15 S and in single runs of the same day on copies
+of the tree that differed only in gmin for the others:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, low range unless named
+     - gmin 1e-15 S
+     - 1e-17 S
+     - 1e-18 S
+   * - wp from the mean of its inputs
+     - -33.2 mV
+     - -20.09 mV
+     - -20.09 mV
+   * - wn from the mean of its inputs
+     - -12.0 mV
+     - -84.38 mV
+     - -84.36 mV
+   * - follower output from VCM
+     - -63.2 mV
+     - +182.89 mV
+     - +182.85 mV
+   * - follower output from VCM, high range
+     - -81.0 mV
+     - -80.70 mV
+     - -80.66 mV
+   * - corner on wp
+     - 0.029 Hz
+     - 0.0250 Hz
+     - 0.0250 Hz
+
+The settled state moved by a quarter of a volt between 1e-15 S and
+1e-17 S and by 0.04 mV between 1e-17 S and 1e-18 S, so both configurations
+now set gmin = 1e-17 S. At tt the response testbench reads the same filter
+as before within its scatter (f0 99.2 Hz and 996 Hz, Q 0.693 and 0.700,
+match error 7.6 %, single run at tt with gmin 1e-17 S, extracted). The
+divider testbench's own operating point at gmin 1e-16 S was dropped: it
+ran with the bulk nodes held at their settled voltages, so it could not
+show their dependence on gmin. At slow with 1e-17 S the response
+testbench now stops at its first probe, 20 s into settling: the admittance
+of wn3 (inside the HP summer gm3's feedback) at 1 mHz has a negative imaginary part, so
+the bench reads no time constant there and fails (single run at slow,
+extracted).
+
+33. What sets the bulk nodes' DC
+================================
+
+The divider testbench's settled follower (schematic, gmin 1e-17 S, low
+range) gives the small-signal conductance into wp by device, read with
+ngspice's show command at the held operating point. For a pseudo-resistor
+it is the conductance of its half on wp, in series with a like half on the
+input; for the pair it is the source and drain junctions' conductance,
+which leads to s1, mid and d1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - On wp
+     - slow
+     - tt
+     - fast (note 23)
+   * - XM1a, XM1b: source edge, each (forward by)
+     - 9.7 fS (50 mV)
+     - 224 fS (37 mV)
+     - 20.2 pS (50 mV)
+   * - XM1a, XM1b: drain edge, each
+     - 2.6 fS
+     - 80 fS
+     - 6.5 pS
+   * - XM11a, XM11b: both edges, each
+     - 9.7 fS
+     - 222 fS
+     - 20.2 pS
+   * - three pseudo-resistors, halves on wp
+     - 13.1 fS
+     - 718 fS
+     - 41.4 pS (whole pairs)
+   * - pair junctions together
+     - 44.0 fS
+     - 1052 fS
+     - 94 pS
+
+Each pseudo-resistor is two such halves in series, so the three together
+hold about 6.5 fS at slow against the pair's 44 fS, and 360 fS against
+1052 fS at tt. The bulk node's DC therefore follows the pair's own source,
+mid and drain nodes through their junctions more than it follows the
+inputs through the pseudo-resistors: the DC weight of the inputs is about
+13 % at slow, 25 % at tt and 30 % at fast, where the divider's ratio would
+be 100 %. This is the common cause of the follower's static gain error
+(-16 % at tt, -71 % at slow in the sign-off run, extracted), of the slow filter's settled offsets (note
+28, whose reading of saturated pseudo-resistors this replaces) and of the
+divider corner, which the junctions set at every corner. Three attempts on
+the pseudo-resistors were run at slow, tt and fast (divider testbench,
+schematic, gmin 1e-17 S, single runs of 2026-12-24 on copies of the cell):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - Variant
+     - slow: corner; output, low / high
+     - tt: corner; output, low / high
+     - fast: corner; output, low
+   * - present cell
+     - 0.028 Hz; -15 / -79 mV
+     - 0.47 Hz; +9.4 / +1.0 mV
+     - 40.9 Hz; +159 mV
+   * - pseudo-resistor wells on VCM, not VDD
+     - 0.026 Hz; -12 / -78 mV
+     - 0.97 Hz; +2.2 / +0.1 mV
+     - 87.0 Hz; +78 mV
+   * - pseudo-resistors 0.15/2.5 um, not 0.15/10 um
+     - 0.035 Hz; -10 / -79 mV
+     - 0.72 Hz; -7.0 / +0.3 mV
+     - 67.1 Hz; +97 mV
+   * - thick-oxide pseudo-resistors (sg13_hv_pmos 0.3/10 um)
+     - 0.027 Hz; -32 / -80 mV, time constant 293 s
+     - stopped: wp reads a negative capacitance
+     - stopped: wp holds 103 pS, its capacitance reads negative
+
+Lifting the pseudo-resistors' body bias or their W/L by four raised their
+conductance at tt and fast, where it costs the corner, but moved the slow
+corner by a quarter at most and the slow high range's output not at all.
+The thick-oxide pair takes them out of the DC path: at slow the low range
+then settles with a 293 s time constant and the follower's output sits
+32 mV and 80 mV below VCM, at tt the bench stops because wp's admittance at 1 mHz no longer
+reads as a capacitance, and at fast the junctions alone leave 103 pS on
+wp, a corner near 25 Hz; this is the fast corner's third recorded attempt
+after the two of note 23. For the inputs to set the bulk node within the
+2 % of the follower's static gain row, the pseudo-resistors would need
+about fifty times the pair's junction conductance at every corner, about
+50 pS at tt, a corner near 13 Hz on the present 0.64 pF, above f0/30. The
+pair's source edges are forward-biased because the bank holds vbg near
+ground at slow (38 mV) and the pair still needs 0.29 V of source-gate
+voltage. A lower junction conductance needs a pair whose sources sit at or
+below its well, or a larger bulk-node capacitance with stronger
+pseudo-resistors, and either changes C1, C2 and the power; neither was
+done, and the slow and fast rows stay open with this analysis.

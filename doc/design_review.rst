@@ -313,7 +313,8 @@ it, from the sign-off run.
        run (extracted) the slow distortion testbench reads 0.28 % THD in
        the high range 40 ms after power-up, but one OTA's gm ratio is 9.45
        at slow, and the settled slow filter fails in both ranges for
-       another cause (design note 28). Open.
+       another cause: the bulk nodes' DC follows the pair's junctions
+       (design notes 28 and 33). Open.
      - ota testbench prints vds_margin_low_mv, vds_margin_high_mv and the
        device at every corner; response and distortion at slow; f0_ratio
    * - B2
@@ -322,8 +323,9 @@ it, from the sign-off run.
      - The bulk node's current and conductance were broken down by device
        at fast in a settled state (design note 23): the pair's gate-edge
        junctions and the pseudo-resistors each hold about 50 pS. A
-       compensating junction and a quarter-width pair were tried; neither
-       reaches f0/30. Open, with the analysis.
+       compensating junction, a quarter-width pair and thick-oxide
+       pseudo-resistors were tried (design notes 23 and 33); none reaches
+       f0/30. Open, with the analysis.
      - divider testbench prints bulk shifts, corners and the follower's
        offset at every corner; ota testbench at fast
    * - B3
@@ -346,7 +348,9 @@ it, from the sign-off run.
      - Small-signal testbenches accept operating points with 100 pA of
        KCL error.
      - Every small-signal testbench and the .noise run start from a
-       settled state, with every bulk node held there; each prints
+       settled state, with every bulk node held there, and gmin is
+       1e-17 S, where the settled state no longer moves with it (design
+       note 32); each prints
        bulk_error (under 0.02 mV in the runs of design note 21) and fails
        over 1 mV. The response record starts after at most 40 s of the same
        settling (design note 28); the distortion testbench starts from
@@ -388,7 +392,10 @@ it, from the sign-off run.
    * - B10
      - The follower's static gain is 2.6 % off with three pairs.
      - Settled, the single pair reads -13.6 % at tt; three pairs in
-       series gave no settled operating point (design note 26). Open.
+       series gave no settled operating point (design note 26). The pair's
+       junctions hold 70 % to 87 % of each bulk node's DC conductance, so
+       the inputs carry too little of its DC (design note 33, three
+       attempts on the pseudo-resistors). Open.
      - follower_dc testbench (row follower_static_gain)
 
 5. Records of the second build

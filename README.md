@@ -33,23 +33,26 @@ The figures below come from one `signoff run signoff/smiquad.toml` on
 netlist in every instance and the bias bank as its schematic ("extracted"
 below). "No value" means the run gave none; the reason is on the pending
 list. The corners are tt (0.65 V, 27 °C), slow (ss, 0.6 V, 0 °C) and fast
-(ff, 0.7 V, 70 °C).
+(ff, 0.7 V, 70 °C). That run set gmin to 1e-15 S, which moved the settled
+bulk nodes at slow; gmin is now 1e-17 S (design note 32), and the slow
+column comes from single runs of each testbench at 1e-17 S on the same day
+(`signoff sim ... --corner slow`, extracted).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| f0, low range | 65 Hz to 135 Hz | 99.3 Hz | 239 Hz (missed; no value in the run above, given by the CI run) | no value |
-| f0, high range | 650 Hz to 1350 Hz | 997 Hz | 1242 Hz (CI run) | no value |
-| f0 ratio | 9.5 to 10.5 | 10.04 | 5.20 (missed, CI run) | no value |
+| f0, low range | 65 Hz to 135 Hz | 99.3 Hz | no value | no value |
+| f0, high range | 650 Hz to 1350 Hz | 997 Hz | no value | no value |
+| f0 ratio | 9.5 to 10.5 | 10.04 | no value | no value |
 | f0 ratio, 30 mismatch samples, 3 sigma | 9.2 to 10.8 | 25 samples from 2.57 to 22.5, 5 with no value (missed) | | |
 | Q, low range | 0.601 to 0.813 | 0.684 | no value | no value |
-| Q, high range | 0.601 to 0.813 | 0.700 | 0.63 (CI run) | no value |
+| Q, high range | 0.601 to 0.813 | 0.700 | no value | no value |
 | Five responses against one ideal biquad, typical | 10 % at most | 8.3 % (met) | | |
 | Five responses, every corner | 15 % at most | 8.3 % | no value | no value |
-| Divider corner | 0.1 Hz at most | 0.43 Hz (missed) | 0.029 Hz | 39.3 Hz (missed) |
+| Divider corner | 0.1 Hz at most | 0.43 Hz (missed) | 0.025 Hz | 39.3 Hz (missed) |
 | THD at 100 mVpp, low range | 1 % at most | 0.36 % | 0.18 % | 10.9 % (missed) |
-| THD at 100 mVpp, high range | 1 % at most | 0.19 % | 0.28 % | 0.27 % (met) |
-| PSR, low range | 30 dB at least | 8.2 dB (missed) | 31.8 dB | no value |
-| PSR, high range | 30 dB at least | 12.0 dB (missed) | 5.6 dB (missed) | no value |
+| THD at 100 mVpp, high range | 1 % at most | 0.19 % | 0.29 % | 0.27 % (met) |
+| PSR, low range | 30 dB at least | 8.2 dB (missed) | no value | no value |
+| PSR, high range | 30 dB at least | 12.0 dB (missed) | no value | no value |
 | PSR, 10 mismatch samples each | 30 dB at least | -12.5 to 36.6 dB and -20.2 to 30.3 dB (missed) | | |
 | Dynamic range, low range | 40 dB at least | 36.0 dB (missed) | no value | no value |
 | Quiescent power, low range | 500 nW at most | 448 nW (met) | | |
@@ -57,20 +60,23 @@ list. The corners are tt (0.65 V, 27 °C), slow (ss, 0.6 V, 0 °C) and fast
 | Follower and summer phase margin | 60° at least | 85.6° | no value | no value |
 | Filter loop phase margin | 45° at least | 64.0° | no value | no value |
 | Model f0 against the transistor filter | 5 % at most | not built | | |
-| Follower static gain error at ±50 mV (own row) | ±2 % | -16.4 % | -71.5 % | -67.0 % (missed) |
+| Follower static gain error at ±50 mV (own row) | ±2 % | -16.4 % | -42.4 % | -67.0 % (missed) |
 | One MI-OTA's gm at 10 Iset over Iset (own row) | 9.5 to 10.5 | 10.06 | 9.45 | 45.1 (missed) |
-| LP DC offset, 10 samples at slow, 3 sigma (own row) | ±100 mV | | 239 mV, 9 samples (missed) | |
-| THD under mismatch, 10 samples at slow (own row) | 1 % at most | | 3 of 9 over 1 % (missed) | |
+| LP DC offset, 10 samples at slow, 3 sigma (own row) | ±100 mV | | 239 mV, 9 samples (missed; gmin 1e-15 S) | |
+| THD under mismatch, 10 samples at slow (own row) | 1 % at most | | 3 of 9 over 1 % (missed; gmin 1e-15 S) | |
 | Q at typical (own row) | 0.601 to 0.813 | 0.684 (met) | | |
 
 At tt the filter does its job: the five responses in both ranges match one
 ideal biquad within 8.3 %, on 448 nW in the low range and 4.25 µW in the
 high range. At slow the filter works for the first second after power-up
-(THD 0.18 %) and then drifts over minutes to a state with LP 170 mV to
-240 mV below VCM, because the bulk nodes' DC runs through pseudo-resistors
-that saturate; at fast the kit's junction leakage sets the bulk nodes. These
-two causes, the mismatch offsets and the supply rejection are described in
-doc/design_notes.rst (notes 21 to 30) and doc/design_review.rst. One MI-OTA
+(THD 0.18 %) and then drifts over minutes away from VCM, and at fast it
+sits off VCM from the start. Both have one cause: the input pair's source,
+drain and degeneration junctions hold 70 % to 87 % of each bulk node's DC
+conductance, so the bulk nodes' DC follows the pair's own nodes more than
+the inputs (design note 33, with three recorded attempts on the
+pseudo-resistors). This, the mismatch offsets and the supply rejection are
+described in doc/design_notes.rst (notes 21 to 33) and
+doc/design_review.rst. One MI-OTA
 at tt (ota testbench, extracted) has 8.55 nS at Iset and 86.0 nS at
 10 Iset, with 1.06 mVrms of input noise from 1 Hz to 200 Hz.
 
