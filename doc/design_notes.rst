@@ -746,3 +746,31 @@ voltage. A lower junction conductance needs a pair whose sources sit at or
 below its well, or a larger bulk-node capacitance with stronger
 pseudo-resistors, and either changes C1, C2 and the power; neither was
 done, and the slow and fast rows stay open with this analysis.
+
+34. Mismatch samples with f0 above the tones, and the cost of settling
+=======================================================================
+
+Of the 30 mismatch samples of the response testbench in the clean-clone CI
+run of 2026-12-24 (gmin 1e-15 S), four gave no f0: in two the LP phase did
+not reach -90 degrees by the last tone (398 Hz in the low range) and the
+biquad fitted over every tone put f0 above it, and in two that fit did not
+converge. The tones now run on to 998 Hz (odd multiples 249, 311, 399 and
+499 of the 2 Hz base were added; ten times that in the high range), so
+that an f0 up to about five times the nominal still has its -90 degree
+crossing in the record, and up to 499 Hz its window to 2 f0. At tt the
+nominal filter then reads f0 99.2 Hz and 996 Hz, Q 0.674 and 0.699 and a
+match error of 7.7 % and 7.6 % (single run at tt, extracted, gmin 1e-17 S),
+against 99.2 Hz, 996 Hz, 0.693, 0.700, 7.4 % and 7.6 % with the shorter
+list; the added tones lie outside the window of a nominal f0, so what moved
+is the filter's own response to the larger drive (22 tones of 3 mV in
+place of 18).
+
+The response testbench sets most of CI's time: each mismatch sample takes
+10 to 17 minutes, most of it settling the high range. An ngspice profile
+of one such settling (rusage, 20 s at 5 ms steps, a sample of the earlier
+sign-off run) counted 6567 time points, 813 of them rejected, and 15.6
+Newton iterations a point, where the low range needs 6.7; evaluating the
+PSP devices takes nine tenths of the time. From the same state, 2 s with
+trapezoidal integration took 3036 iterations against 12964 with Gear, but
+ended with AP 86 mV and LP 38 mV away from Gear's end state on that
+railed sample, so Gear stays and the time with it.

@@ -14,8 +14,11 @@ from spice_text import write_generated
 # times. A sum or difference of two odd multiples is even, so no
 # second-order product of two tones (the bulk nodes' pseudo-resistors
 # rectify) falls on a tone. The lowest tone shares the window with the
-# drift terms and is not used; the next, 6 Hz, reaches below f0/10.
-MULTIPLES = [1, 3, 5, 7, 9, 11, 15, 19, 25, 31, 39, 49, 61, 79, 99, 125, 155, 199]
+# drift terms and is not used; the next, 6 Hz, reaches below f0/10. The
+# tones run on to 998 Hz so that a mismatch sample whose f0 lies up to
+# five times the nominal still has its -90 degree crossing of LP in the
+# record, and up to 499 Hz its 2 f0 window too (design note 34).
+MULTIPLES = [1, 3, 5, 7, 9, 11, 15, 19, 25, 31, 39, 49, 61, 79, 99, 125, 155, 199, 249, 311, 399, 499]
 BASE_HZ = 2.0
 AMPLITUDE = "3m"
 
