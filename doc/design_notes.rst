@@ -750,8 +750,9 @@ done, and the slow and fast rows stay open with this analysis.
 34. Mismatch samples with f0 above the tones, and the cost of settling
 =======================================================================
 
-Of the 30 mismatch samples of the response testbench in the clean-clone CI
-run of 2026-12-24 (gmin 1e-15 S), four gave no f0: in two the LP phase did
+Of the 30 mismatch samples of the response testbench in the sign-off run
+of 2026-12-24 (gmin 1e-15 S, read as note 30 gives), one timed out and four
+gave no f0: in two the LP phase did
 not reach -90 degrees by the last tone (398 Hz in the low range) and the
 biquad fitted over every tone put f0 above it, and in two that fit did not
 converge. The tones now run on to 998 Hz (odd multiples 249, 311, 399 and
@@ -761,9 +762,9 @@ crossing in the record, and up to 499 Hz its window to 2 f0. At tt the
 nominal filter then reads f0 99.2 Hz and 996 Hz, Q 0.674 and 0.699 and a
 match error of 7.7 % and 7.6 % (single run at tt, extracted, gmin 1e-17 S),
 against 99.2 Hz, 996 Hz, 0.693, 0.700, 7.4 % and 7.6 % with the shorter
-list; the added tones lie outside the window of a nominal f0, so what moved
-is the filter's own response to the larger drive (22 tones of 3 mV in
-place of 18).
+list. The added tones lie outside the window of a nominal f0; the low
+range's Q moved with the record of 22 tones of 3 mV in place of 18, which
+was not taken apart further.
 
 The response testbench sets most of CI's time: each mismatch sample takes
 10 to 17 minutes, most of it settling the high range. An ngspice profile
