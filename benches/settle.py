@@ -41,7 +41,11 @@ POWERUP = "tran 50u 20m 0 {cap} uic"
 # the ramp has stopped in that diode at a 50 us cap too, at slow, so two
 # smaller caps are tried before the testbench fails
 POWERUP_CAPS = ("50u", "20u", "10u")
-FIRST_SETTLING_S = 20.0
+# The first run only has to reach a state whose time constants can be read;
+# they run from 14 ms at fast to 47 s at slow. A first run of 20 s was 1400
+# of them at fast and took 18 minutes of the supply testbench there, where
+# 0.5 s takes about a minute (design note 35).
+FIRST_SETTLING_S = 0.5
 EXTENSIONS = 5
 # A transient deck (the response record) reads no operating point, and its
 # tone fit takes a cubic drift out of the record, so it settles for at most

@@ -775,3 +775,25 @@ PSP devices takes nine tenths of the time. From the same state, 2 s with
 trapezoidal integration took 3036 iterations against 12964 with Gear, but
 ended with AP 86 mV and LP 38 mV away from Gear's end state on that
 railed sample, so Gear stays and the time with it.
+
+35. The first settling run
+==========================
+
+Every settled testbench began with a 20 s settling run and read the bulk
+nodes' time constants only after it. At fast, where they are 14 ms to
+28 ms, that run was 1400 time constants long, and in the clean-clone CI
+run of 2026-12-24 it took 18 minutes of the supply testbench's low range;
+the response, supply, stability and dynamic_range testbenches at fast ended
+at their 20-minute time-out while settling (note 31). The first run is now
+0.5 s, after which the probe reads the time constants and the settling is
+extended by five of them as before. In single runs at fast on a copy of
+the tree with that change (extracted, gmin 1e-17 S, 2026-12-24), supply
+finished in about 1.5 minutes and response in about 7.5, and both give
+figures: PSR -1.0 dB and 8.1 dB, f0 269 Hz and 963 Hz (ratio 3.58), Q
+0.707 and 0.685, match error 99.5 % and 18.3 %, with LP 229 mV above VCM in
+the low range. The stability testbench then stops because the low range's
+follower loop gain never reaches unity (note 23), and the dynamic_range
+testbench because THD is already 10.3 % at its lowest level; both now
+fail within minutes instead of at the time-out. At tt the first run's
+state is extended by five measured time constants (about 19 s) in the
+same way, so the tt testbenches settle for about as long as before.

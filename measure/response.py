@@ -108,8 +108,12 @@ def fit_biquad(f, responses):
     start_f0, start_q = _start(f, measured)
 
     def residuals(x):
-        ideal = biquad(f, np.exp(x[0]), np.exp(x[1]))
-        error = np.concatenate([values - ideal[name] for name, values in measured.items()])
+        # the search may try an f0 or Q far out, where the ideal response
+        # overflows; numpy's warnings would print source lines that read
+        # like figures ("d = ...") in the testbench's output
+        with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+            ideal = biquad(f, np.exp(x[0]), np.exp(x[1]))
+            error = np.concatenate([values - ideal[name] for name, values in measured.items()])
         return np.concatenate((error.real, error.imag))
 
     # Log parameters keep f0 and Q positive without bounds.
