@@ -640,7 +640,10 @@ of the tree that differed only in gmin for the others:
 
 The settled state moved by a quarter of a volt between 1e-15 S and
 1e-17 S and by 0.04 mV between 1e-17 S and 1e-18 S, so both configurations
-now set gmin = 1e-17 S. At tt the response testbench reads the same filter
+now set gmin = 1e-17 S; the drawn MI-OTA's own row still holds there, the
+follower's phase margin at slow being 114 degrees and 147 degrees in the two
+ranges (follower testbench of signoff/mi_ota.toml, single run). At tt the
+response testbench reads the same filter
 as before within its scatter (f0 99.2 Hz and 996 Hz, Q 0.693 and 0.700,
 match error 7.6 %, single run at tt with gmin 1e-17 S, extracted). The
 divider testbench's own operating point at gmin 1e-16 S was dropped: it
@@ -797,3 +800,37 @@ testbench because THD is already 10.3 % at its lowest level; both now
 fail within minutes instead of at the time-out. At tt the first run's
 state is extended by five measured time constants (about 19 s) in the
 same way, so the tt testbenches settle for about as long as before.
+
+36. Testbench time-outs after the changes of notes 32 to 35
+===========================================================
+
+The clean-clone CI run of commit 12fd663 (2026-12-24, gmin 1e-17 S, the
+0.5 s first settling run and the longer tone list) exited with 0 after
+106 minutes: SIGNOFF PASS for mi_ota and SIGNOFF OPEN for smiquad. Against
+the CI run of 4f701d1 it gained and lost:
+
+- Gained: every testbench at fast now finishes and either gives figures
+  (response, supply, ota, divider, follower_dc) or stops for a stated
+  cause within minutes (stability, dynamic_range); the slow testbenches
+  that settle the whole filter stop at their first probe (note 32) instead
+  of at their time-out.
+- Lost: 20 of the 30 response mismatch samples ended at the testbench's
+  20-minute time-out, against one before, all but one while settling the
+  high range; only 10 give an f0 ratio (3.09 to 17.8). One supply mismatch
+  sample (8) timed out as well. The response testbench took 26756 s of
+  run time over its 33 runs, against 21235 s before. Which change slowed
+  the mismatch samples was not taken apart: 2 s of high-range settling
+  from one sample's state settled at 1e-15 S (note 34's profile) took 2458
+  Newton iterations at 1e-17 S against 12964 at 1e-15 S, so gmin alone is
+  not shown to be the cause. A CI run of commit e93b045, which had only
+  the gmin change, was stopped after 65 minutes to make room for this
+  one; 43 minutes in, 4 of the 17 samples it had started had finished.
+- The follower_dc testbench at tt read a static gain error of +176.8 %
+  with a -54 mV offset, where the sign-off run at gmin 1e-15 S and the
+  20 s first run read -16.4 %: the two settled states at +50 mV and -50 mV
+  fell on different sides. This fits note 33 (the bulk nodes' DC is set by
+  the pair's junctions, not by the inputs) but was not taken apart.
+
+The time-out of the response testbench stays at 20 minutes, so the
+f0_ratio_mismatch row now has fewer figures than before; a longer time-out
+would lengthen a CI run that is already 106 minutes against the aim of 30.

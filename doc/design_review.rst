@@ -364,7 +364,9 @@ it, from the sign-off run.
        least five measured time constants, until the drift over the last
        fifth is under 1 mV; a testbench that can't settle fails. At slow
        and fast several testbenches reach their 20-minute time-out while
-       settling (sign-off run). The follower_dc hold is replaced by two
+       settling (sign-off run); with a 0.5 s first settling run the fast
+       corner now settles in minutes, while 20 response mismatch samples
+       time out at tt (CI run of 12fd663, design notes 35 and 36). The follower_dc hold is replaced by two
        settled states, which read -13.6 % at tt and -51.8 % at slow
        (schematic), -16.4 % and -71.5 % in the sign-off run (extracted).
      - every settled testbench prints settle, tau, settle_over_tau and
@@ -400,6 +402,9 @@ it, from the sign-off run.
 
 5. Records of the second build
 ==============================
+
+The records below ran with gmin at 1e-15 S, before design note 32 set it to
+1e-17 S; they were not repeated, so their slow figures carry that setting.
 
 5.1 Crossings
 -------------
