@@ -553,7 +553,7 @@ The nominal sample reads LP 1.9 mV and 15.9 mV below VCM and 0.27 % and
 0.16 % THD. The LP offset's 3 sigma is 309 mV against the aim of 100 mV
 (row lp_offset_mismatch), and 17 of 29 samples pass 1 % THD in one range
 or both (14 in the low range, 12 in the high); THD follows the offset
-(correlation 0.86 between |LP DC| and low-range THD). If gm6 and gm3 alone
+(correlation 0.86 between the size of LP's DC offset and low-range THD). If gm6 and gm3 alone
 set LP's DC, each counting about 3.3 times from its bulk node, 103 mV at LP
 is about 22 mV sigma per OTA at the bulk node (arithmetic, not a run),
 above the 16 mV that the change review estimated with the copies setting
