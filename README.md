@@ -49,8 +49,8 @@ corners are tt (0.65 V, 27 °C), slow (ss, 0.6 V, 0 °C) and fast (ff, 0.7 V,
 | Divider corner | 0.1 Hz at most | 0.43 Hz (missed) | 0.025 Hz | 39.3 Hz (missed) |
 | THD at 100 mVpp, low range | 1 % at most | 0.49 % | 0.18 % | 17.9 % (missed) |
 | THD at 100 mVpp, high range | 1 % at most | 0.14 % | 0.29 % | 0.28 % (met) |
-| PSR, low range | 30 dB at least | 9.5 dB (missed) | no value | -1.0 dB |
-| PSR, high range | 30 dB at least | 11.4 dB (missed) | no value | 8.1 dB |
+| PSR, low range | 30 dB at least | 9.5 dB (missed) | no value | -1.0 dB (missed) |
+| PSR, high range | 30 dB at least | 11.4 dB (missed) | no value | 8.1 dB (missed) |
 | PSR, 10 mismatch samples each | 30 dB at least | 9 samples, -13.5 to 36.1 dB and -9.1 to 30.3 dB (missed) | | |
 | Dynamic range, low range | 40 dB at least | 35.6 dB (missed) | no value | no value |
 | Quiescent power, low range | 500 nW at most | 448 nW (met) | | |
@@ -58,7 +58,7 @@ corners are tt (0.65 V, 27 °C), slow (ss, 0.6 V, 0 °C) and fast (ff, 0.7 V,
 | Follower and summer phase margin | 60° at least | 85.6° | no value | no value |
 | Filter loop phase margin | 45° at least | 64.0° | no value | no value |
 | Model f0 against the transistor filter | 5 % at most | not built | | |
-| Follower static gain error at ±50 mV (own row) | ±2 % | +176.8 % | -41.8 % | -66.6 % (missed) |
+| Follower static gain error at ±50 mV (own row) | ±2 % | +176.8 % (missed) | -41.8 % (missed) | -66.6 % (missed) |
 | One MI-OTA's gm at 10 Iset over Iset (own row) | 9.5 to 10.5 | 10.07 | 9.45 | 45.1 (missed) |
 | LP DC offset, 10 samples at slow, 3 sigma (own row) | ±100 mV | | 236 mV (missed) | |
 | THD under mismatch, 10 samples at slow (own row) | 1 % at most | | worst 14.0 % (missed) | |
