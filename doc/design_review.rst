@@ -59,13 +59,15 @@ The table lists every finding with its coverage.
      - Well and junction leakage set the bulk node at 70 C, and gmin of 1e-12
        S swamps the node.
      - high
-     - ddnwpsub sized to the drawn well on every wp and wn; gmin 1e-15 S; the
+     - ddnwpsub sized to the drawn well on every wp and wn; gmin 1e-17 S
+       (1e-15 S moved the settled bulk nodes at slow, design note 32); the
        sources sit within 50 mV of the bulk by the VBG replica.
      - divider testbench, from a settled state at every corner (design
-       note 21), prints the bulk shifts. The first build's check at a gmin
-       of 1e-16 S is no longer made: an operating point with the bulk nodes
-       held cannot move them, and a second settling at the lower gmin was
-       not run.
+       note 21), prints the bulk shifts. The gmin comparison is a record,
+       not a CI check: settled runs of the divider testbench at slow at
+       1e-15, 1e-17 and 1e-18 S (design note 32), whose last two agree
+       within 0.1 mV. The first build's operating point at 1e-16 S was
+       dropped, since it held the bulk nodes and could not move them.
    * - R5
      - An input-pair offset counts about 23 times at an MI input, so LP
        carries 36 mV to 65 mV sigma.
