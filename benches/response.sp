@@ -14,12 +14,13 @@ vdd vdd 0 dc {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(vinp) v(vinn) v(vcm) v(lp) v(hp) v(bp) v(bs) v(ap)
-* 0.35 s of the low range's drive before its 0.5 s base period; 50 points
-* a period of the highest tone
+* Drive runs 0.35 s before the low range's 0.5 s base period, where the
+* bulk nodes' drift still moves Q by 1 % at 0.1 s, and 10 ms before the
+* high range's 50 ms. Steps are 20 a period of the highest tone.
 if high = 0
   tran 50u 850m
 else
-  tran 5u 85m
+  tran 5u 60m
 end
 wrdata response_{$band}.txt v(vinp) v(vinn) v(vcm) v(lp) v(hp) v(bp) v(bs) v(ap)
 .endc

@@ -834,3 +834,90 @@ the CI run of 4f701d1 it gained and lost:
 The time-out of the response testbench stays at 20 minutes, so the
 f0_ratio_mismatch row now has fewer figures than before; a longer time-out
 would lengthen a CI run that is already 106 minutes against the aim of 30.
+
+37. Tolerance and step of the settling runs
+===========================================
+
+The mismatch samples that ended at the time-out in note 36 spent their time
+in Newton iterations, not in time points. From the first settling state of
+sample 29 (high range, CI run of 12fd663), 3 s of settling at 5 ms steps
+took 8.6 iterations a point, 43 rejected points and 30 s at the
+configuration's relative tolerance of 1e-4, and 2.2 iterations a point,
+one rejected point and 11.5 s at ngspice's default of 1e-3. Each Newton
+iteration of the whole filter costs about 4.3 ms, nine tenths of it in the
+PSP devices (note 34).
+
+The settling runs now use 1e-3, and the probes, the records and every
+analysis of a testbench keep 1e-4. From the same first settling state of
+the nominal tt high range, 19.4 s of settling at both tolerances ended with
+every bulk node within 0.03 mV and the outputs within 2.5 mV of each other.
+On sample 29, which rails, the two runs ended 14 mV apart on the bulk nodes
+after 39.5 s, because that state still drifts.
+
+The tolerance alone did not save supply sample 8, whose low range settles
+within 2 s into a state with LP 172 mV and AP 218 mV above VCM and then
+holds it. One 26.7 s run took 12 minutes at either tolerance. From that
+state, 3 s took 95 s at 5 ms steps (20 iterations a point, 248 rejected),
+56 s at 2 ms and 29 s at 1 ms (2 iterations a point, none rejected). The
+settling runs are therefore split into pieces of at most 5 s, each started
+from the last one's node voltages, and once a piece averages more than four
+iterations a point the rest of that range's settling is capped at 1 ms.
+With both changes (single runs, extracted, gmin 1e-17 S, 2026-12-24):
+
+- the response testbench at tt takes 6.4 minutes instead of 8 and reads
+  f0 99.21 Hz and 995.6 Hz, Q 0.671 and 0.700 and a match error of 7.58 %,
+  against 99.21 Hz, 995.6 Hz, 0.674, 0.700 and 7.58 % in the CI run (this
+  run had the tolerance change only);
+- supply sample 8 finishes in 3.5 minutes, its low range in pieces at 5 ms
+  steps and 2 iterations a point, and gives PSR figures;
+- response sample 12 finishes in 7.6 minutes, with its high range capped
+  at 1 ms after the first piece (f0 ratio 6.08), and response samples 2, 5
+  and 29, run with the tolerance change alone, finish in 12, 8 and 7
+  minutes (f0 ratios 12.0, 12.8 and 28.4); all four had ended at the
+  time-out in the CI run.
+
+The low range's Q is not settled to better than about 3 % by the record's
+time step. The same settled tt state read Q 0.694, 0.671 and 0.694 and a
+match error of 7.46 %, 7.56 % and 8.48 % at steps of 25 us, 50 us and
+100 us. The record stays at 50 us. A lead-in of 0.1 s instead of 0.35 s
+moved the low range's Q to 0.679 and the match error to 8.04 %, so the low
+range keeps 0.35 s, while in the high range 10 ms instead of 35 ms moved f0
+by 0.01 % and Q by 0.1 %, and the high range's record is now 60 ms.
+
+38. Fewer fingers, to cut simulation time
+=========================================
+
+Extraction gives one device a finger, 80 in each MI-OTA, and the PSP
+devices set the simulation time of the whole filter (note 34). With every
+device of a copy of the layout drawn as one finger (42 devices), 0.3 s of
+the high range of response mismatch sample 29 ran in 64 s against 131 s.
+Ratioed copies need the diode's finger width (note 12), so only the
+cascodes (XM13c, XM7c, XM8c, XM10c, XM9c) and the output mirror (XM10,
+XM9) were redrawn as one finger, 57 devices, with n+ tie columns in the
+gaps of the PMOS rows to keep LU.a. DRC, LVS and the well-strap fault
+passed, but the follower testbench gave no phase margin at slow in either
+range, because the loop gain never reached unity. In the kit model the
+current of one lv PMOS finger (tt, VSG 0.35 V, L 1 um) peaks at 1.20 uA near
+15 um of width and falls to 0.05 uA at 40 um and 0.027 uA at 50 um; at
+slow one 40 um finger carries 0.67 nA against 84 nA as four 10 um fingers.
+The fingers stay at 10 um or less, and the layout is unchanged.
+
+39. Dynamic range, third attempt
+================================
+
+Note 15 put the LP noise in the flicker noise of the input pair, the PMOS
+mirror, the NMOS diodes and the pair's sources, about equally, and asked for
+about 2.3 times their area. On a copy of the schematic, W and L of the pair
+and degeneration devices, the sources with their diode and copies (XM13,
+XM7, XM8, XM16, XM17), the NMOS mirror with its density devices and the
+PMOS output mirror (XM10, XM9) were scaled by 1.5, which keeps every ratio
+and finger-width match and gives 2.25 times the area. The dynamic_range
+testbench at tt (schematic, 2026-12-24) read 1.39 mVrms of LP noise from
+1 Hz to 200 Hz and 38.4 dB, against 1.81 mVrms and 36.5 dB for the cell as
+drawn, with the 1 % THD point at 344 mVpp against 359 mVpp. The noise fell
+by 2.3 dB where the area alone would give 3.5 dB. The change was not kept:
+it misses 40 dB, it would need the layout drawn again, and the larger
+pair's junctions add to the leakage that sets the bulk nodes (note 33).
+The other rows were not run on it. With notes 15's two changes this is
+the third recorded attempt on dr_low, which stays open at 35.6 dB
+(extracted).
