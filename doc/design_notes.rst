@@ -921,3 +921,37 @@ pair's junctions add to the leakage that sets the bulk nodes (note 33).
 The other rows were not run on it. With notes 15's two changes this is
 the third recorded attempt on dr_low, which stays open at 35.6 dB
 (extracted).
+
+40. Offset under mismatch with the larger devices of note 39
+============================================================
+
+The copy of note 39 (W and L of the pair, sources, NMOS and PMOS mirrors
+scaled by 1.5) was also run through the distortion testbench at slow over
+the 10 mismatch samples of the lp_offset_mismatch and thd_mismatch rows,
+beside the cell as drawn (both schematic, same seeds, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure, 10 samples at slow
+     - As drawn
+     - Areas 2.25 times
+   * - LP DC from VCM, low range, sigma
+     - 91.6 mV
+     - 65.4 mV
+   * - LP DC, 3 sigma bounds about the mean
+     - -312 mV, +238 mV
+     - -223 mV, +169 mV
+   * - THD at 100 mVpp, low range
+     - 0.13 % to 14.2 %
+     - 0.16 % to 0.64 %
+   * - THD at 100 mVpp, worse range
+     - 8 samples over 1 %
+     - 6 samples over 1 %, up to 14.4 % (high range)
+
+The offset fell by 1.40 times, close to the square root of the area ratio,
+so the 100 mV bound (about 33 mV sigma) would take some nine times the
+present area of every device that sets it. With note 22's mirror and source
+areas this is the second recorded attempt on B4. It was not kept, for the
+reasons of note 39.
