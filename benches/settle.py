@@ -74,10 +74,13 @@ LARGEST_STEP_S = 0.005
 SETTLING_RELTOL = "option reltol=1e-3"
 # Some mismatch samples settle into a railed state where Newton needs 20
 # iterations a point at 5 ms steps and 2 at 1 ms, which is then three times
-# faster. Settling therefore runs in pieces of at most 5 s, and once a piece
-# averages more than 4 iterations a point, the rest of that range's settling
-# is capped at 1 ms (design note 37).
+# faster. Settling therefore runs in pieces of 5 s, and once a piece averages
+# more than 4 iterations a point, the rest of that range's settling is capped
+# at 1 ms (design note 37). A run is cut into eight pieces at most, because
+# each costs a start of ngspice, about 3 s on one OTA: the follower at slow
+# settles for minutes.
 PIECE_S = 5.0
+PIECES = 8
 HARD_ITERATIONS = 4.0
 HARD_STEP_S = 0.001
 ITERATIONS = re.compile(r"Transient iterations\s*=\s*(\d+)")
@@ -204,7 +207,7 @@ def settling(stem, band, circuit, state_file, seconds, index, cap):
     name = f"{stem}_{band}_settle{index}"
     bulk = bulk_nodes(settle.read_nodes(state_file))
     vectors = " ".join(f"v({node})" for node in bulk)
-    pieces = max(1, math.ceil(seconds / PIECE_S - 1e-9))
+    pieces = min(PIECES, max(1, math.ceil(seconds / PIECE_S - 1e-9)))
     length = seconds / pieces
     times, records = [], []
     for piece in range(1, pieces + 1):

@@ -859,9 +859,12 @@ within 2 s into a state with LP 172 mV and AP 218 mV above VCM and then
 holds it. One 26.7 s run took 12 minutes at either tolerance. From that
 state, 3 s took 95 s at 5 ms steps (20 iterations a point, 248 rejected),
 56 s at 2 ms and 29 s at 1 ms (2 iterations a point, none rejected). The
-settling runs are therefore split into pieces of at most 5 s, each started
-from the last one's node voltages, and once a piece averages more than four
-iterations a point the rest of that range's settling is capped at 1 ms.
+settling runs are therefore split into pieces of 5 s, each started from the
+last one's node voltages, and once a piece averages more than four
+iterations a point the rest of that range's settling is capped at 1 ms. A
+run is cut into eight pieces at most: each piece costs a start of ngspice,
+about 3 s on one OTA, and at 5 s a piece the drawn follower at slow, which
+settles for about 190 s a range, went from under 2 minutes to over 10.
 With both changes (single runs, extracted, gmin 1e-17 S, 2026-12-24):
 
 - the response testbench at tt takes 6.4 minutes instead of 8 and reads
