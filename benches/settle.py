@@ -11,14 +11,11 @@ its files with $band (low or high). POST names the function of benches/post.py
 that reads them.
 """
 
-import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -68,23 +65,10 @@ LARGEST_STEP_S = 0.005
 # Settling only has to reach the end state, so it runs at ngspice's default
 # relative tolerance instead of the configuration's 1e-4. At 1e-4 a mismatch
 # sample at tt took 700 s for 40 s of settling in the high range, at 1e-3
-# 62 s with 2.0 Newton iterations a point. The nominal tt high range
-# ended 19 s of settling with every bulk node within 0.03 mV of the 1e-4 run
+# 62 s with 2.0 Newton iterations a point. The nominal tt high range ended
+# 19 s of settling with every bulk node within 0.03 mV of the 1e-4 run
 # (design note 37). The probes and the decks' own analyses keep 1e-4.
 SETTLING_RELTOL = "option reltol=1e-3"
-# Some mismatch samples settle into a railed state where Newton needs 20
-# iterations a point at 5 ms steps and 2 at 1 ms, which is then three times
-# faster. Settling therefore runs in pieces of 5 s, and once a piece averages
-# more than 4 iterations a point, the rest of that range's settling is capped
-# at 1 ms (design note 37). A run is cut into eight pieces at most, because
-# each costs a start of ngspice, about 3 s on one OTA: the follower at slow
-# settles for minutes.
-PIECE_S = 5.0
-PIECES = 8
-HARD_ITERATIONS = 4.0
-HARD_STEP_S = 0.001
-ITERATIONS = re.compile(r"Transient iterations\s*=\s*(\d+)")
-TIMEPOINTS = re.compile(r"Transient timepoints\s*=\s*(\d+)")
 TIME_CONSTANTS = 5.0
 # one frequency far below f0 for the bulk-node admittance, where the hold's
 # 1e20 H admits three decades less than the node's own capacitance
@@ -198,48 +182,24 @@ def power_up(stem, band, circuit):
     return settle.read_nodes(folder() / f"{name}.ic")
 
 
-def settling(stem, band, circuit, state_file, seconds, index, cap):
-    """A transient of the given length from a node file, in pieces.
-
-    Returns the end state, the drift over the last fifth and the step cap
-    for the range's next settling run.
-    """
+def settling(stem, band, circuit, state_file, seconds, index):
+    """A transient of the given length from a node file; returns the end state and the drift."""
     name = f"{stem}_{band}_settle{index}"
     bulk = bulk_nodes(settle.read_nodes(state_file))
     vectors = " ".join(f"v({node})" for node in bulk)
-    pieces = min(PIECES, max(1, math.ceil(seconds / PIECE_S - 1e-9)))
-    length = seconds / pieces
-    times, records = [], []
-    for piece in range(1, pieces + 1):
-        part = name if pieces == 1 else f"{name}_{piece}"
-        log = run(part, quiet(circuit) + [f".include {state_file}"], start(band) + [
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"save {vectors}",
-            SETTLING_RELTOL,
-            f"tran {min(length / STEPS, cap):g} {length:g}",
-            f"wrdata {part}.txt {vectors}",
-            f"wrnodev {part}.ic",
-            "rusage all",
-        ])
-        iterations, points = ITERATIONS.search(log), TIMEPOINTS.search(log)
-        if not iterations or not points:
-            raise RuntimeError(f"ngspice printed no iteration count in {part}")
-        if int(iterations.group(1)) > HARD_ITERATIONS * int(points.group(1)) and cap > HARD_STEP_S:
-            cap = HARD_STEP_S
-            print(f"{part}: more than {HARD_ITERATIONS:g} Newton iterations a point; "
-                  f"settling of the {band} range goes on at steps of at most {cap:g} s")
-        t, data = measure.read_wrdata(folder() / f"{part}.txt")
-        times.append(t + (piece - 1) * length)
-        records.append(data)
-        state_file = folder() / f"{part}.ic"
-    t = np.concatenate(times)
+    run(name, quiet(circuit) + [f".include {state_file}"], start(band) + [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {vectors}",
+        SETTLING_RELTOL,
+        f"tran {min(seconds / STEPS, LARGEST_STEP_S):g} {seconds:g}",
+        f"wrdata {name}.txt {vectors}",
+        f"wrnodev {name}.ic",
+    ])
+    t, data = measure.read_wrdata(folder() / f"{name}.txt")
     late = t >= 0.8 * t[-1]
-    drift = 0.0
-    for node in bulk:
-        values = np.concatenate([data[f"v({node})"] for data in records])
-        drift = max(drift, abs(values[-1] - values[late][0]))
-    return state_file, drift, cap
+    drift = max(abs(data[f"v({node})"][-1] - data[f"v({node})"][late][0]) for node in bulk)
+    return folder() / f"{name}.ic", drift
 
 
 def bulk_nodes(nodes):
@@ -286,9 +246,8 @@ def settle_band(stem, band, circuit, control):
     limit = TRANSIENT_SETTLING_S if transient(control) else float("inf")
     settled_for = 0.0
     length = FIRST_SETTLING_S
-    cap = LARGEST_STEP_S
     for index in range(1, EXTENSIONS + 2):
-        state, drift, cap = settling(stem, band, circuit, state, length, index, cap)
+        state, drift = settling(stem, band, circuit, state, length, index)
         settled_for += length
         nodes = settle.read_nodes(state)
         node, error, slowest, tau = final(f"{stem}_{band}_probe{index}", band, circuit, None, nodes)

@@ -835,49 +835,52 @@ The time-out of the response testbench stays at 20 minutes, so the
 f0_ratio_mismatch row now has fewer figures than before; a longer time-out
 would lengthen a CI run that is already 106 minutes against the aim of 30.
 
-37. Tolerance and step of the settling runs
-===========================================
+37. Newton iterations in the settling runs
+=========================================
 
 The mismatch samples that ended at the time-out in note 36 spent their time
 in Newton iterations, not in time points. From the first settling state of
 sample 29 (high range, CI run of 12fd663), 3 s of settling at 5 ms steps
 took 8.6 iterations a point, 43 rejected points and 30 s at the
 configuration's relative tolerance of 1e-4, and 2.2 iterations a point,
-one rejected point and 11.5 s at ngspice's default of 1e-3. Each Newton
-iteration of the whole filter costs about 4.3 ms, nine tenths of it in the
-PSP devices (note 34).
+one rejected point and 11.5 s at ngspice's default of 1e-3. The settling
+runs now use 1e-3, and the probes, the records and every analysis of a
+testbench keep 1e-4. From the same first settling state of the nominal tt
+high range, 19.4 s of settling at both tolerances ended with every bulk
+node within 0.03 mV and the outputs within 2.5 mV of each other. On sample
+29, which rails, the two runs ended 14 mV apart on the bulk nodes after
+39.5 s, because that state still drifts. With this change (single runs,
+extracted, gmin 1e-17 S, 2026-12-24) the response testbench at tt took 6.4
+minutes instead of 8 and read f0 99.21 Hz and 995.6 Hz, Q 0.671 and 0.700
+and a match error of 7.58 %, against 99.21 Hz, 995.6 Hz, 0.674, 0.700 and
+7.58 % in the CI run, and response samples 2, 5 and 29, which had ended at
+the time-out there, finished in 12, 8 and 7 minutes (f0 ratios 12.0, 12.8
+and 28.4).
 
-The settling runs now use 1e-3, and the probes, the records and every
-analysis of a testbench keep 1e-4. From the same first settling state of
-the nominal tt high range, 19.4 s of settling at both tolerances ended with
-every bulk node within 0.03 mV and the outputs within 2.5 mV of each other.
-On sample 29, which rails, the two runs ended 14 mV apart on the bulk nodes
-after 39.5 s, because that state still drifts.
+The tolerance does not help everywhere. Supply sample 8 settles within 2 s
+into a state with LP 172 mV and AP 218 mV above VCM and holds it, and one
+26.7 s run took 12 minutes at either tolerance. From that state, 3 s took
+20 iterations a point and 95 s at 5 ms steps and 1e-3, 56 s at 2 ms and
+29 s at 1 ms. Which states are hard follows no rule that was found:
 
-The tolerance alone did not save supply sample 8, whose low range settles
-within 2 s into a state with LP 172 mV and AP 218 mV above VCM and then
-holds it. One 26.7 s run took 12 minutes at either tolerance. From that
-state, 3 s took 95 s at 5 ms steps (20 iterations a point, 248 rejected),
-56 s at 2 ms and 29 s at 1 ms (2 iterations a point, none rejected). The
-settling runs are therefore split into pieces of 5 s, each started from the
-last one's node voltages, and once a piece averages more than four
-iterations a point the rest of that range's settling is capped at 1 ms. A
-run is cut into eight pieces at most: each piece costs a start of ngspice,
-about 3 s on one OTA, and at 5 s a piece the drawn follower at slow, which
-settles for about 190 s a range, went from under 2 minutes to over 10.
-With both changes (single runs, extracted, gmin 1e-17 S, 2026-12-24):
+- Pieces of 5 s with a 1 ms cap after a costly piece: an aborted
+  clean-clone CI run of commit 60807ff (2026-12-25) logged every piece of
+  22 response runs. Most pieces took 2 iterations a point at 5 ms, one in
+  eight took 4 to 18, and the nominal tt high range took 10 even at 1 ms
+  and ended at the 20-minute time-out, while one run of it had settled in
+  48 s.
+- KLU in place of ngspice's default Sparse 1.3 solver: from the state of
+  supply sample 8, 3 s took 1587 iterations against 27755 (both at 1e-3),
+  and a run of that sample on KLU settled its low range in 3 minutes but
+  was still settling the high range after 6 minutes when it was stopped.
+  From the tt low range's first settling state,
+  18.7 s took over 10 minutes on KLU against 30 s on Sparse (run stopped),
+  and the probe's operating point on KLU fell to gmin and source stepping.
+  ngspice also runs no noise analysis on KLU.
 
-- the response testbench at tt takes 6.4 minutes instead of 8 and reads
-  f0 99.21 Hz and 995.6 Hz, Q 0.671 and 0.700 and a match error of 7.58 %,
-  against 99.21 Hz, 995.6 Hz, 0.674, 0.700 and 7.58 % in the CI run (this
-  run had the tolerance change only);
-- supply sample 8 finishes in 3.5 minutes, its low range in pieces at 5 ms
-  steps and 2 iterations a point, and gives PSR figures;
-- response sample 12 finishes in 7.6 minutes, with its high range capped
-  at 1 ms after the first piece (f0 ratio 6.08), and response samples 2, 5
-  and 29, run with the tolerance change alone, finish in 12, 8 and 7
-  minutes (f0 ratios 12.0, 12.8 and 28.4); all four had ended at the
-  time-out in the CI run.
+Both were taken back. The settling runs stay single runs on Sparse at 1e-3,
+and the response and supply testbenches get 30 minutes instead of 20, so
+that a sample that passes through such a state still gives its figures.
 
 The low range's Q is not settled to better than about 3 % by the record's
 time step. The same settled tt state read Q 0.694, 0.671 and 0.694 and a

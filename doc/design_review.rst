@@ -369,10 +369,10 @@ it, from the sign-off run.
        settling (sign-off run); with a 0.5 s first settling run the fast
        corner now settles in minutes, while 20 response mismatch samples
        time out at tt (CI run of 12fd663, design notes 35 and 36).
-       Settling now runs at a relative tolerance of 1e-3 in pieces of 5 s
-       (eight at most), and a piece that needs more than four Newton iterations a
-       point caps the rest at 1 ms; four samples that had timed out finish
-       in 4 to 12 minutes (design note 37). The follower_dc hold is replaced by two
+       The time-outs came from Newton iterations, up to 20 a point in some
+       settled states; the settling runs now use a relative tolerance of
+       1e-3 and the response and supply testbenches 30 minutes (design
+       note 37). The follower_dc hold is replaced by two
        settled states, which read -13.6 % at tt and -51.8 % at slow
        (schematic), -16.4 % and -71.5 % in the sign-off run (extracted).
      - every settled testbench prints settle, tau, settle_over_tau and
