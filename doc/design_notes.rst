@@ -751,7 +751,7 @@ pseudo-resistors, and either changes C1, C2 and the power; neither was
 done, and the slow and fast rows stay open with this analysis.
 
 34. Mismatch samples with f0 above the tones, and the cost of settling
-=======================================================================
+======================================================================
 
 Of the 30 mismatch samples of the response testbench in the sign-off run
 of 2026-12-24 (gmin 1e-15 S, read as note 30 gives), one timed out and four
@@ -836,7 +836,7 @@ f0_ratio_mismatch row now has fewer figures than before; a longer time-out
 would lengthen a CI run that is already 106 minutes against the aim of 30.
 
 37. Newton iterations in the settling runs
-=========================================
+==========================================
 
 The mismatch samples that ended at the time-out in note 36 spent their time
 in Newton iterations, not in time points. From the first settling state of
@@ -961,3 +961,26 @@ so the 100 mV bound (about 33 mV sigma) would take some nine times the
 present area of every device that sets it. With note 22's mirror and source
 areas this is the second recorded attempt on B4. It was not kept, for the
 reasons of note 39.
+
+41. Mismatch samples in the CI run of the settling tolerance
+============================================================
+
+The clean-clone CI run of commit cabb79c (2026-12-25, settling at a
+relative tolerance of 1e-3, 30-minute bound) gave an f0 ratio for 25 of the
+30 response mismatch samples, from 2.02 to 28.6, against 10 of 30 in the CI
+run of 12fd663. The 25 took 7.6 to 25.9 minutes each (median 13.1). Four
+ended at the 30-minute bound while settling the high range (samples 8, 20,
+24 and 26). Sample 14 wrote nothing after its first probe, 25 s into the
+run, and was stopped by the bound; its command log is empty because the
+testbench's output is buffered, and the cause was not found. Of the 10
+supply samples, 8 give both PSR figures (-7.6 dB to 36.1 dB in the low
+range, -8.8 dB to 30.2 dB in the high). Sample 8 ended at the bound while
+settling, as it did in the CI run of 12fd663, and sample 5 stopped because
+its settling record held two equal time stamps at line 6350: wrdata prints
+the time to six digits, and ngspice had taken steps below that resolution.
+The reader of the record rejects a time scale that does not increase, so
+that sample gives no figure.
+
+The nominal figures did not move: at tt f0 99.21 Hz and 995.7 Hz, Q 0.671
+and 0.701, match error 7.59 %, supply rejection 9.3 dB and 11.4 dB, and at
+fast the same figures as in the CI run of 12fd663 within their last digit.

@@ -372,7 +372,8 @@ it, from the sign-off run.
        The time-outs came from Newton iterations, up to 20 a point in some
        settled states; the settling runs now use a relative tolerance of
        1e-3 and the response and supply testbenches 30 minutes (design
-       note 37). The follower_dc hold is replaced by two
+       note 37). In the CI run of cabb79c 25 of 30 response samples and 8
+       of 10 supply samples give figures (design note 41). The follower_dc hold is replaced by two
        settled states, which read -13.6 % at tt and -51.8 % at slow
        (schematic), -16.4 % and -71.5 % in the sign-off run (extracted).
      - every settled testbench prints settle, tau, settle_over_tau and

@@ -28,10 +28,11 @@ Transconductance Amplifiers", Technologies 2026, section 2.1).
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 12fd663 on
-2026-12-24 (`.ci/run`, which runs `signoff run signoff/smiquad.toml`), with
+The figures below come from the clean-clone CI run of commit cabb79c on
+2026-12-25 (`.ci/run`, which runs `signoff run signoff/smiquad.toml`), with
 the drawn MI-OTA's extracted netlist in every instance and the bias bank as
-its schematic ("extracted" below) and gmin at 1e-17 S (design note 32).
+its schematic ("extracted" below), gmin at 1e-17 S (design note 32) and the
+settling runs at a relative tolerance of 1e-3 (design note 37).
 "No value" means the run gave none; the reason is on the pending list. The
 corners are tt (0.65 V, 27 °C), slow (ss, 0.6 V, 0 °C) and fast (ff, 0.7 V,
 70 °C).
@@ -41,28 +42,28 @@ corners are tt (0.65 V, 27 °C), slow (ss, 0.6 V, 0 °C) and fast (ff, 0.7 V,
 | f0, low range | 65 Hz to 135 Hz | 99.2 Hz | no value | 269 Hz (missed) |
 | f0, high range | 650 Hz to 1350 Hz | 996 Hz | no value | 963 Hz |
 | f0 ratio | 9.5 to 10.5 | 10.04 | no value | 3.58 (missed) |
-| f0 ratio, 30 mismatch samples, 3 sigma | 9.2 to 10.8 | 10 samples from 3.09 to 17.8, 20 with no value (missed) | | |
-| Q, low range | 0.601 to 0.813 | 0.674 | no value | 0.707 |
-| Q, high range | 0.601 to 0.813 | 0.700 | no value | 0.685 |
+| f0 ratio, 30 mismatch samples, 3 sigma | 9.2 to 10.8 | 25 samples from 2.02 to 28.6, 5 with no value (missed) | | |
+| Q, low range | 0.601 to 0.813 | 0.671 | no value | 0.710 |
+| Q, high range | 0.601 to 0.813 | 0.701 | no value | 0.686 |
 | Five responses against one ideal biquad, typical | 10 % at most | 7.6 % (met) | | |
 | Five responses, every corner | 15 % at most | 7.6 % | no value | 99.5 % (missed) |
 | Divider corner | 0.1 Hz at most | 0.43 Hz (missed) | 0.025 Hz | 39.3 Hz (missed) |
 | THD at 100 mVpp, low range | 1 % at most | 0.49 % | 0.18 % | 17.9 % (missed) |
 | THD at 100 mVpp, high range | 1 % at most | 0.14 % | 0.29 % | 0.28 % (met) |
-| PSR, low range | 30 dB at least | 9.5 dB (missed) | no value | -1.0 dB (missed) |
+| PSR, low range | 30 dB at least | 9.3 dB (missed) | no value | -1.0 dB (missed) |
 | PSR, high range | 30 dB at least | 11.4 dB (missed) | no value | 8.1 dB (missed) |
-| PSR, 10 mismatch samples each | 30 dB at least | 9 samples, -13.5 to 36.1 dB and -9.1 to 30.3 dB (missed) | | |
+| PSR, 10 mismatch samples each | 30 dB at least | 8 samples, -7.6 to 36.1 dB and -8.8 to 30.2 dB, 2 with no value (missed) | | |
 | Dynamic range, low range | 40 dB at least | 35.6 dB (missed) | no value | no value |
 | Quiescent power, low range | 500 nW at most | 448 nW (met) | | |
 | Quiescent power, high range | 5 µW at most | 4.25 µW (met) | | |
 | Follower and summer phase margin | 60° at least | 85.6° | no value | no value |
 | Filter loop phase margin | 45° at least | 64.0° | no value | no value |
 | Model f0 against the transistor filter | 5 % at most | not built | | |
-| Follower static gain error at ±50 mV (own row) | ±2 % | +176.8 % (missed) | -41.8 % (missed) | -66.6 % (missed) |
+| Follower static gain error at ±50 mV (own row) | ±2 % | +177.2 % (missed) | -42.1 % (missed) | -66.6 % (missed) |
 | One MI-OTA's gm at 10 Iset over Iset (own row) | 9.5 to 10.5 | 10.07 | 9.45 | 45.1 (missed) |
 | LP DC offset, 10 samples at slow, 3 sigma (own row) | ±100 mV | | 236 mV (missed) | |
 | THD under mismatch, 10 samples at slow (own row) | 1 % at most | | worst 14.0 % (missed) | |
-| Q at typical (own row) | 0.601 to 0.813 | 0.674 (met) | | |
+| Q at typical, low range (own row) | 0.601 to 0.813 | 0.671 (met) | | |
 
 At tt the filter does its job: the five responses in both ranges match one
 ideal biquad within 7.6 %, on 448 nW in the low range and 4.25 µW in the
@@ -73,7 +74,7 @@ drain and degeneration junctions hold 70 % to 87 % of each bulk node's DC
 conductance, so the bulk nodes' DC follows the pair's own nodes more than
 the inputs (design note 33, with three recorded attempts on the
 pseudo-resistors). This, the mismatch offsets and the supply rejection are
-described in doc/design_notes.rst (notes 21 to 36) and
+described in doc/design_notes.rst (notes 21 to 41) and
 doc/design_review.rst. One MI-OTA
 at tt (ota testbench, extracted, same CI run) has 8.55 nS at Iset and 86.1 nS at
 10 Iset, with 1.06 mVrms of input noise from 1 Hz to 200 Hz.
@@ -84,11 +85,15 @@ input follower's phase margin at every corner in both ranges, is met:
 
 ![MI-OTA layout](doc/mi_ota_layout.png)
 
-That CI run took 106 minutes on 8 cores (SIGNOFF PASS for mi_ota, SIGNOFF
+That CI run took 107 minutes on 8 cores (SIGNOFF PASS for mi_ota, SIGNOFF
 OPEN for smiquad, 165 tests passed), against CI's aim of 30 minutes. The
 30 mismatch samples of the response testbench set it: each settles its
-bulk nodes for about 20 s of simulated time in both ranges, and 20 of them
-ended at their 20-minute time-out (design notes 34 to 36).
+bulk nodes for about 20 s of simulated time in both ranges and takes 8 to
+26 minutes, and four ended at their 30-minute bound while settling (design
+notes 34 to 37 and 41). Extraction gives one device a finger, so each
+MI-OTA is 80 PSP devices, and a layout with fewer, wider fingers does not
+serve, because the kit model's current falls for lv PMOS fingers wider
+than about 15 µm (design note 38).
 `scripts/bench_times.py` prints each testbench's run time at the end of the
 sign-off.
 
