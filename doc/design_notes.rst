@@ -873,9 +873,10 @@ into a state with LP 172 mV and AP 218 mV above VCM and holds it, and one
   supply sample 8, 3 s took 1587 iterations against 27755 (both at 1e-3),
   and a run of that sample on KLU settled its low range in 3 minutes but
   was still settling the high range after 6 minutes when it was stopped.
-  From the tt low range's first settling state,
-  18.7 s took over 10 minutes on KLU against 30 s on Sparse (run stopped),
-  and the probe's operating point on KLU fell to gmin and source stepping.
+  From the tt low range's first settling state, 18.7 s had not finished
+  after 10 minutes on KLU at 1e-4 or after 2 minutes at 1e-3 (both runs
+  stopped), against 30 s on Sparse at 1e-3, and with KLU for every
+  analysis the probe's operating point fell to gmin and source stepping.
   ngspice also runs no noise analysis on KLU.
 
 Both were taken back. The settling runs stay single runs on Sparse at 1e-3,
@@ -924,7 +925,7 @@ drawn, with the 1 % THD point at 344 mVpp against 359 mVpp. The noise fell
 by 2.3 dB where the area alone would give 3.5 dB. The change was not kept:
 it misses 40 dB, it would need the layout drawn again, and the larger
 pair's junctions add to the leakage that sets the bulk nodes (note 33).
-The other rows were not run on it. With notes 15's two changes this is
+The other rows were not run on it. With note 15's two changes this is
 the third recorded attempt on dr_low, which stays open at 35.6 dB
 (extracted).
 
@@ -971,15 +972,16 @@ relative tolerance of 1e-3, 30-minute bound) gave an f0 ratio for 25 of the
 run of 12fd663. The 25 took 7.6 to 25.9 minutes each (median 13.1). Four
 ended at the 30-minute bound while settling the high range (samples 8, 20,
 24 and 26). Sample 14 wrote nothing after its first probe, 25 s into the
-run, and was stopped by the bound; its command log is empty because the
-testbench's output is buffered, and the cause was not found. Of the 10
+run, and held its place until the bound (the next sample started 30
+minutes after it); its command log is empty because the testbench's output
+is buffered, and the cause was not found. Of the 10
 supply samples, 8 give both PSR figures (-7.6 dB to 36.1 dB in the low
 range, -8.8 dB to 30.2 dB in the high). Sample 8 ended at the bound while
 settling, as it did in the CI run of 12fd663, and sample 5 stopped because
-its settling record held two equal time stamps at line 6350: wrdata prints
-the time to six digits, and ngspice had taken steps below that resolution.
-The reader of the record rejects a time scale that does not increase, so
-that sample gives no figure.
+ngspice wrote the last point of a settling record (31.7014 s, the end of
+the run) twice. The reader of the record rejects a time scale that does
+not increase, so that sample gives no figure; a record that ends on a
+repeated point is not yet accepted.
 
 The nominal figures did not move: at tt f0 99.21 Hz and 995.7 Hz, Q 0.671
 and 0.701, match error 7.59 %, supply rejection 9.3 dB and 11.4 dB, and at
