@@ -897,13 +897,15 @@ by 0.01 % and Q by 0.1 %, and the high range's record is now 60 ms.
 Extraction gives one device a finger, 80 in each MI-OTA, and the PSP
 devices set the simulation time of the whole filter (note 34). With every
 device of a copy of the layout drawn as one finger (42 devices), 0.3 s of
-the high range of response mismatch sample 29 ran in 64 s against 131 s.
+the high range of response mismatch sample 29 ran in 64 s against 131 s
+(single ngspice runs on the two extracted netlists, 2026-12-24).
 Ratioed copies need the diode's finger width (note 12), so only the
 cascodes (XM13c, XM7c, XM8c, XM10c, XM9c) and the output mirror (XM10,
 XM9) were redrawn as one finger, 57 devices, with n+ tie columns in the
 gaps of the PMOS rows to keep LU.a. DRC, LVS and the well-strap fault
 passed, but the follower testbench gave no phase margin at slow in either
-range, because the loop gain never reached unity. In the kit model the
+range, because the loop gain never reached unity (signoff run of that
+copy's mi_ota configuration, extracted). In single-device runs of the kit model the
 current of one lv PMOS finger (tt, VSG 0.35 V, L 1 um) peaks at 1.20 uA near
 15 um of width and falls to 0.05 uA at 40 um and 0.027 uA at 50 um; at
 slow one 40 um finger carries 0.67 nA against 84 nA as four 10 um fingers.
@@ -966,8 +968,8 @@ reasons of note 39.
 41. Mismatch samples in the CI run of the settling tolerance
 ============================================================
 
-The clean-clone CI run of commit cabb79c (2026-12-25, settling at a
-relative tolerance of 1e-3, 30-minute bound) gave an f0 ratio for 25 of the
+The clean-clone CI run of commit cabb79c (2026-12-25, extracted MI-OTA,
+settling at a relative tolerance of 1e-3, 30-minute bound) gave an f0 ratio for 25 of the
 30 response mismatch samples, from 2.02 to 28.6, against 10 of 30 in the CI
 run of 12fd663. The 25 took 7.6 to 25.9 minutes each (median 13.1). Four
 ended at the 30-minute bound while settling the high range (samples 8, 20,
