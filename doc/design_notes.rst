@@ -868,7 +868,10 @@ into a state with LP 172 mV and AP 218 mV above VCM and holds it, and one
   22 response runs. Most pieces took 2 iterations a point at 5 ms, one in
   eight took 4 to 18, and the nominal tt high range took 10 even at 1 ms
   and ended at the 20-minute time-out, while one run of it had settled in
-  48 s.
+  48 s. Each piece also costs a start of ngspice, about 3 s on one OTA, so
+  that the drawn follower at slow, which settles for about 190 s a range,
+  took over 10 minutes in 5 s pieces against under 2 minutes before; an
+  earlier CI run of commit 4833039 was stopped for it.
 - KLU in place of ngspice's default Sparse 1.3 solver: from the state of
   supply sample 8, 3 s took 1587 iterations against 27755 (both at 1e-3),
   and a run of that sample on KLU settled its low range in 3 minutes but
