@@ -26,10 +26,14 @@ def double_injection(va, vb, i_probe):
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
-def phase_margin(f, t):
+def phase_margin(f, t, sign_at_dc=True):
     """Crossover frequency and phase margin in degrees of a loop gain t(f).
 
     The first point where |t| falls through one is taken, interpolated in log f.
+    With sign_at_dc, a loop gain that starts near 180 degrees is refused as
+    positive feedback. Without it, the start is not judged: a return ratio
+    whose remaining network is unstable at DC starts at 180 degrees in a
+    stable circuit.
     """
     f = np.asarray(f, dtype=float)
     t = np.asarray(t, dtype=complex)
@@ -45,7 +49,7 @@ def phase_margin(f, t):
     phase = np.unwrap(np.angle(t))
     # negative feedback starts near zero phase; a loop that starts near 180 degrees is positive
     phase = phase - 2 * np.pi * np.round(phase[0] / (2 * np.pi))
-    if abs(phase[0]) > np.pi / 2:
+    if sign_at_dc and abs(phase[0]) > np.pi / 2:
         raise ValueError("the loop gain starts near 180 degrees: the loop is positive feedback")
     at = phase[k] + share * (phase[k + 1] - phase[k])
     # the margin is read from the phase folded into one turn about -180 degrees

@@ -88,13 +88,45 @@ def match_error(f, responses, f0, q):
     return error, name
 
 
-def _start(f, measured):
-    try:
-        f0 = phase_crossing(f, measured["lp"], -90)
-    except MeasureError:
-        f0 = f[int(np.argmax(np.abs(measured["bp"])))]
-    q = gain_ratio_at(f, measured["lp"], f0)
-    return f0, float(np.clip(q, 0.1, 10.0))
+# Coarse search for the fit's starts. A railed record has several minima,
+# and from one start at its phase crossing the least-squares search ended
+# in one or another with the BLAS kernel and thread count (41.1 % or 99.5 %
+# on one record). The grid's lowest local minima are refined instead, and
+# the best of them is kept.
+GRID_PER_DECADE = 48
+GRID_Q          = (0.2, 5.0)
+STARTS          = 4
+REFINE_EVALUATIONS = 2000
+
+
+def _squared_error(f, measured, f0, q):
+    """Summed |H_meas - H_ideal|^2 over every response, for arrays of f0 and q."""
+    with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+        ideal = biquad(f, f0[..., np.newaxis], q[..., np.newaxis])
+        total = sum(np.sum(np.abs(values - ideal[name]) ** 2, axis=-1) for name, values in measured.items())
+    return np.where(np.isfinite(total), total, np.inf)
+
+
+def _grid(low, high):
+    points = max(int(np.ceil(GRID_PER_DECADE * np.log10(high / low))), 1) + 1
+    return np.geomspace(low, high, points)
+
+
+def _starts(f, measured):
+    """f0 and Q of the lowest local minima of the squared error on a log grid."""
+    f0, q = np.meshgrid(_grid(f[0], f[-1]), _grid(*GRID_Q), indexing="ij")
+    errors = _squared_error(f, measured, f0, q)
+    rows, columns = errors.shape
+    padded = np.pad(errors, 1, constant_values=np.inf)
+    lowest = np.isfinite(errors)
+    for row in (-1, 0, 1):
+        for column in (-1, 0, 1):
+            if row or column:
+                lowest &= errors <= padded[1 + row:1 + row + rows, 1 + column:1 + column + columns]
+    if not np.any(lowest):
+        raise MeasureError("the biquad's error is not finite anywhere on the search grid")
+    order = np.argsort(errors[lowest], kind="stable")[:STARTS]
+    return [(float(f0[lowest][index]), float(q[lowest][index])) for index in order]
 
 
 def fit_biquad(f, responses):
@@ -103,9 +135,14 @@ def fit_biquad(f, responses):
     responses maps lp, bp, hp, bs and ap to complex responses relative to the
     input over the points of f. Returns f0, Q, the largest complex error of any
     response in percent of the passband gain, and the name of that response.
+
+    The squared error is first searched on a log grid of f0 over the sweep
+    and of Q from 0.2 to 5. Its four lowest local minima there are refined
+    by least squares and the best result is kept, so that one record always
+    gives one figure. Where no refinement converges (a record far from any
+    biquad), the lowest grid point is kept.
     """
     f, measured = _responses(f, responses)
-    start_f0, start_q = _start(f, measured)
 
     def residuals(x):
         # the search may try an f0 or Q far out, where the ideal response
@@ -117,11 +154,17 @@ def fit_biquad(f, responses):
         return np.concatenate((error.real, error.imag))
 
     # Log parameters keep f0 and Q positive without bounds.
-    solution = least_squares(residuals, [np.log(start_f0), np.log(start_q)],
-                             method="lm", xtol=1e-10, ftol=1e-10, max_nfev=2000)
-    if not solution.success:
-        raise MeasureError(f"biquad fit did not converge: {solution.message}")
-    f0, q = (float(value) for value in np.exp(solution.x))
+    starts = _starts(f, measured)
+    best = None
+    for start_f0, start_q in starts:
+        solution = least_squares(residuals, [np.log(start_f0), np.log(start_q)],
+                                 method="lm", xtol=1e-10, ftol=1e-10, max_nfev=REFINE_EVALUATIONS)
+        if solution.success and (best is None or solution.cost < best.cost):
+            best = solution
+    if best is None:
+        f0, q = starts[0]
+    else:
+        f0, q = (float(value) for value in np.exp(best.x))
 
     error, name = match_error(f, measured, f0, q)
     return BiquadFit(f0, q, error, name)
@@ -212,3 +255,23 @@ def divider_corner_hz(f, y, points=3):
     if capacitance <= 0:
         raise MeasureError(f"bulk node capacitance {capacitance:.3g} F is not positive")
     return conductance / (2.0 * np.pi * capacitance)
+
+
+def divider_weight(f, transfer, dc_hz, band_hz):
+    """DC and in-band weight of one divider input on its bulk node.
+
+    transfer is v(bulk)/v(input) over the sweep f; each weight is its magnitude
+    at the sweep point within 1 % of the frequency asked for.
+    """
+    f = scale("frequency", f, strictly_positive=True)
+    transfer = vector("transfer", transfer, length=f.size, complex_ok=True)
+    weights = []
+    for name, target in (("DC", dc_hz), ("in-band", band_hz)):
+        target = positive(f"{name} frequency", target)
+        index = int(np.argmin(np.abs(np.log(f / target))))
+        if abs(f[index] / target - 1) > 0.01:
+            raise MeasureError(f"no sweep point near the {name} frequency {target:g} Hz")
+        weights.append(float(abs(transfer[index])))
+    if weights[1] <= 0:
+        raise MeasureError("in-band weight is zero")
+    return weights[0], weights[1]

@@ -50,6 +50,12 @@ def read_wrdata(path, complex_data=False):
 
     Returns the scale (time or frequency) and a dict of vectors by name. With
     complex_data=True every vector is read from its real and imaginary columns.
+
+    ngspice can write the last point of a transient twice. Where the scale
+    increases up to the last row and that row repeats the scale value of
+    the row before, the two are taken as one point and the last row is
+    kept, also where their values differ. Any other scale value that does
+    not increase is an error.
     """
     path = pathlib.Path(path)
     if not path.is_file():
@@ -83,9 +89,14 @@ def read_wrdata(path, complex_data=False):
 
     # Scale order
     steps = np.diff(data[:, 0])
+    repeated_end = steps.size >= 2 and steps[-1] == 0
+    if repeated_end:
+        steps = steps[:-1]
     if np.any(steps <= 0):
         number = rows[int(np.argmax(steps <= 0)) + 1][0]
         raise MeasureError(f"{path} scale {names[0]} does not increase at line {number}")
+    if repeated_end:
+        data = np.delete(data, -2, axis=0)
 
     # Vectors
     vectors = {}

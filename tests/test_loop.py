@@ -82,3 +82,17 @@ def test_margin_of_loop_that_turns_a_full_circle_first():
     folded = (np.angle(t[k]) + np.pi) % (2 * np.pi) - np.pi
     assert margin == pytest.approx(180 + np.degrees(folded), abs=0.5)
     assert -180 < margin - 180 <= 180
+
+
+def test_return_ratio_starting_at_180_degrees_when_asked():
+    # a loop whose low-frequency part is -|T| and whose crossing is that of the two-pole loop
+    f = np.logspace(0, 6, 2001)
+    t = two_pole(f)
+    low = -1e3 / (1 + 1j * f / 0.5)
+    gain = np.where(f < 30, low, t)
+    with pytest.raises(ValueError):
+        phase_margin(f, gain)
+    crossing, margin = phase_margin(f, gain, sign_at_dc=False)
+    reference, expected = phase_margin(f, t)
+    assert crossing == pytest.approx(reference, rel=1e-9)
+    assert margin == pytest.approx(expected, abs=1e-6)

@@ -4,15 +4,21 @@
 # ==============================================================================
 
 import math
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import least_squares
 
 from measure import (MeasureError, biquad, divider_corner_hz, fit_biquad, gain_ratio_at,
                      match_error, phase_crossing, read_wrdata, span, worst_rejection_db)
 
+ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
+RAILED = CASES / "railed_response.txt"
 
 F0 = 123.0
 Q  = 0.707
@@ -134,6 +140,125 @@ def test_ngspice_rlc_fit():
     assert fit.error_pct < 1e-4
 
 
+@pytest.mark.parametrize("f0, q", [(87.3, 0.15), (431.0, 8.0), (123.0, 0.2), (123.0, 5.0)])
+def test_fit_reaches_beyond_its_search_grid(f0, q):
+    f = fit_span(f0)
+    fit = fit_biquad(f, biquad(f, f0, q))
+    assert fit.f0 == pytest.approx(f0, rel=1e-3)
+    assert fit.q == pytest.approx(q, rel=1e-3)
+    assert fit.error_pct < 1e-6
+
+
+# ------------------------------------------------------------------------------
+# Railed record
+# ------------------------------------------------------------------------------
+
+def railed():
+    return read_wrdata(RAILED, complex_data=True)
+
+
+def squared_error(f, measured, f0, q):
+    """Summed squared error of every response, for one f0 and Q or for arrays of them."""
+    ideal = biquad(f, np.asarray(f0)[..., np.newaxis], np.asarray(q)[..., np.newaxis])
+    return sum(np.sum(np.abs(values - ideal[name]) ** 2, axis=-1) for name, values in measured.items())
+
+
+def refined(f, measured, f0, q):
+    def residuals(x):
+        ideal = biquad(f, np.exp(x[0]), np.exp(x[1]))
+        error = np.concatenate([values - ideal[name] for name, values in measured.items()])
+        return np.concatenate((error.real, error.imag))
+    solution = least_squares(residuals, np.log([f0, q]), method="lm", xtol=1e-12, ftol=1e-12)
+    return tuple(np.exp(solution.x))
+
+
+def test_railed_record_is_its_generator_output(tmp_path):
+    done = subprocess.run([sys.executable, str(CASES / "make_railed_response.py"), str(tmp_path / "railed.txt")],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "railed.txt").read_text() == RAILED.read_text()
+
+
+def test_railed_record_has_two_close_minima():
+    # the case is only hard while two starts end in different minima of
+    # nearly one squared error
+    f, measured = railed()
+    first = refined(f, measured, 236.0, 0.5)
+    second = refined(f, measured, 156.0, 0.26)
+    assert first[0] > 1.4 * second[0]
+    errors = [squared_error(f, measured, *point) for point in (first, second)]
+    assert errors[0] < errors[1] < 1.01 * errors[0]
+
+
+def test_fit_of_railed_record_has_least_error():
+    f, measured = railed()
+    fit = fit_biquad(f, measured)
+
+    # a fine grid and its own refinement, independent of the fit's search
+    f0, q = np.meshgrid(np.geomspace(f[0], f[-1], 400), np.geomspace(0.05, 20.0, 400), indexing="ij")
+    grid = squared_error(f, measured, f0, q)
+    best = np.unravel_index(int(np.argmin(grid)), grid.shape)
+    reference = refined(f, measured, f0[best], q[best])
+
+    # the fit stops at a relative tolerance of 1e-10 in a flat valley
+    assert fit.f0 == pytest.approx(reference[0], rel=1e-4)
+    assert fit.q == pytest.approx(reference[1], rel=1e-4)
+    assert squared_error(f, measured, fit.f0, fit.q) <= grid.min()
+    assert fit.error_pct == pytest.approx(match_error(f, measured, *reference)[0], rel=1e-4)
+    assert fit.worst == "lp"
+
+
+FIT_RUN = """
+import sys
+from measure import fit_biquad, read_wrdata
+f, responses = read_wrdata(sys.argv[1], complex_data=True)
+fit = fit_biquad(f, responses)
+print(repr(fit.f0), repr(fit.q), repr(fit.error_pct), fit.worst)
+"""
+
+SETTINGS = {
+    "defaults":           {},
+    "haswell":            {"OPENBLAS_CORETYPE": "Haswell"},
+    "one thread":         {"OPENBLAS_NUM_THREADS": "1"},
+    "two threads":        {"OPENBLAS_NUM_THREADS": "2"},
+    "haswell, one":       {"OPENBLAS_CORETYPE": "Haswell", "OPENBLAS_NUM_THREADS": "1"},
+    "haswell, two":       {"OPENBLAS_CORETYPE": "Haswell", "OPENBLAS_NUM_THREADS": "2"},
+    "one OpenMP thread":  {"OMP_NUM_THREADS": "1"},
+    "two OpenMP threads": {"OMP_NUM_THREADS": "2"},
+}
+
+
+def fit_in(settings):
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("OPENBLAS_CORETYPE", "OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS")}
+    environment.update(settings, PYTHONPATH=str(ROOT))
+    done = subprocess.run([sys.executable, "-c", FIT_RUN, str(RAILED)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    f0, q, error, worst = done.stdout.split()
+    return float(f0), float(q), float(error), worst
+
+
+def test_fit_is_the_same_in_every_blas_setting():
+    fits = {name: fit_in(settings) for name, settings in SETTINGS.items()}
+    f0, q, error, worst = fits["defaults"]
+    assert error > 100.0
+    for name, (other_f0, other_q, other_error, other_worst) in fits.items():
+        assert other_error == pytest.approx(error, rel=1e-3), name
+        assert other_f0 == pytest.approx(f0, rel=1e-3), name
+        assert other_q == pytest.approx(q, rel=1e-3), name
+        assert other_worst == worst, name
+
+
+def test_railed_record_with_a_missing_response_fails():
+    f, measured = railed()
+    del measured["bs"]
+    with pytest.raises(MeasureError):
+        fit_biquad(f, measured)
+    with pytest.raises(MeasureError):
+        fit_biquad(f[:-1], railed()[1])
+
+
 def test_fit_with_missing_or_garbled_response_fails():
     f = fit_span()
     ideal = biquad(f, F0, Q)
@@ -240,3 +365,16 @@ def test_divider_with_wrong_sign_fails():
     for bad in (-y, np.conj(y), -np.conj(y), y[:-1]):
         with pytest.raises(MeasureError):
             divider_corner_hz(f, bad)
+
+
+def test_fit_keeps_the_lowest_grid_point_where_no_refinement_converges(monkeypatch):
+    import measure.response as response
+    f = np.logspace(1, 3, 60)
+    ideal = biquad(f, 137.0, 0.9)
+    monkeypatch.setattr(response, "REFINE_EVALUATIONS", 1)
+    fit = fit_biquad(f, ideal)
+    grid = response._grid(f[0], f[-1])
+    # the grid point nearest the true f0 and Q, not a refinement
+    assert fit.f0 == pytest.approx(grid[np.argmin(np.abs(np.log(grid / 137.0)))], rel=1e-9)
+    assert abs(fit.f0 / 137.0 - 1) < 0.03
+    assert fit.f0 != pytest.approx(137.0, rel=1e-6)

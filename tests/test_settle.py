@@ -3,13 +3,16 @@
 # ---------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from measure import MeasureError
+from measure import MeasureError, read_wrdata
 from measure import settle
 from measure.headroom import least_margin
+
+CASES = Path(__file__).parent / "cases"
 
 STATE = """* Intermediate Transient Solution
 * Circuit: * supply_low_settle1
@@ -103,6 +106,109 @@ def test_time_constant_is_frequency_independent_for_rc():
 def test_time_constant_refuses_bad_input(f, z):
     with pytest.raises(MeasureError):
         settle.time_constant(f, z)
+
+
+def test_negative_capacitance_is_told_apart():
+    with pytest.raises(settle.NegativeCapacitance):
+        settle.time_constant(1e-3, node_impedance(1e-3, 2e-12, -0.6e-12))
+    # a negative conductance is no case for the settling record
+    with pytest.raises(MeasureError) as caught:
+        settle.time_constant(1e-3, node_impedance(1e-3, -2e-12, 0.6e-12))
+    assert not isinstance(caught.value, settle.NegativeCapacitance)
+
+
+# ------------------------------------------------------------ drift of a settling record
+def uneven_time(length, points=1000, seed=5):
+    """Time points from 0 to length with steps spread over a factor of nine."""
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, size=points)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t * length / t[-1]
+
+
+@pytest.mark.parametrize("tau, length", [(0.3, 2.0), (3.0, 6.0), (3.0, 0.5)])
+@pytest.mark.parametrize("end, amplitude", [
+    (0.27, 50e-3),
+    (0.27, -50e-3),
+    # crosses zero on its way up
+    (10e-3, -40e-3),
+    (-0.05, 0.2),
+])
+def test_drift_time_constant_of_an_exponential(tau, length, end, amplitude):
+    t = uneven_time(length)
+    v = end + amplitude * np.exp(-t / tau)
+    assert not settle.flat_tail(t, v)
+    assert settle.drift_time_constant(t, v, 5.0) == pytest.approx(tau, rel=1e-4)
+
+
+@pytest.mark.parametrize("node, tau", [("v(fast)", 0.3), ("v(slow)", 3.0)])
+def test_drift_time_constant_of_an_ngspice_record(node, tau):
+    t, vectors = read_wrdata(CASES / "rc_settle.txt")
+    assert settle.drift_time_constant(t, vectors[node], 5.0) == pytest.approx(tau, rel=1e-3)
+
+
+def test_drift_time_constant_ignores_a_fast_start():
+    # a 20 ms mode is gone from the last half, which the 0.8 s mode sets
+    t = uneven_time(4.0)
+    v = 0.27 + 30e-3 * np.exp(-t / 0.02) - 3e-3 * np.exp(-t / 0.8)
+    assert settle.drift_time_constant(t, v, 5.0) == pytest.approx(0.8, rel=1e-4)
+
+
+@pytest.mark.parametrize("time_constants", [5.0, 10.0])
+def test_flat_record_counts_as_settled(time_constants):
+    # 20 ms in a 0.5 s record leaves 37 nV in the last half
+    t = uneven_time(0.5)
+    v = 0.27 + 5e-3 * np.exp(-t / 0.02) + 0.3e-6 * np.sin(2 * np.pi * t / 0.07)
+    assert settle.flat_tail(t, v)
+    tau = settle.drift_time_constant(t, v, time_constants)
+    assert tau == pytest.approx(0.5 / time_constants, rel=1e-12)
+
+
+@pytest.mark.parametrize("amplitude", [1e-3, -1e-3])
+@pytest.mark.parametrize("shape", ["growing", "steady", "oscillating", "turning"])
+def test_record_that_does_not_decay_fails(shape, amplitude):
+    t = uneven_time(4.0)
+    v = 0.27 + 10 * amplitude * {
+        "growing":     np.exp(t / 2.0),
+        "steady":      t / 4.0,
+        "oscillating": np.exp(-t / 20.0) * np.sin(2 * np.pi * t / 0.7),
+        # one exponential, turned back by 2.5 mV over the last eighth
+        "turning":     np.exp(-t / 0.8) + 5.0 * np.clip(t - 3.5, 0.0, None),
+    }[shape]
+    assert not settle.flat_tail(t, v)
+    with pytest.raises(MeasureError):
+        settle.drift_time_constant(t, v, 5.0)
+
+
+def test_noise_above_the_flat_limit_fails():
+    t = uneven_time(2.0)
+    v = 0.27 + np.random.default_rng(11).normal(0.0, 400e-6, t.size)
+    with pytest.raises(MeasureError):
+        settle.drift_time_constant(t, v, 5.0)
+
+
+def test_noisy_decay_within_the_fit_limit():
+    t = uneven_time(4.0)
+    v = 0.27 + 5e-3 * np.exp(-t / 1.5) + np.random.default_rng(11).normal(0.0, 10e-6, t.size)
+    assert settle.drift_time_constant(t, v, 5.0) == pytest.approx(1.5, rel=0.05)
+
+
+def test_garbled_record_fails():
+    t = uneven_time(2.0)
+    v = 0.27 + 5e-3 * np.exp(-t / 0.3)
+    broken = v.copy()
+    broken[700] = math.nan
+    cases = [
+        (t, broken, 5.0),
+        (t, v[:-1], 5.0),
+        (t[::-1], v, 5.0),
+        (t[:10], v[:10], 5.0),
+        (t, np.array(["0.27"] * t.size), 5.0),
+        (t, v, 0.0),
+        (t, v, -5.0),
+    ]
+    for times, values, time_constants in cases:
+        with pytest.raises(MeasureError):
+            settle.drift_time_constant(times, values, time_constants)
 
 
 # ------------------------------------------------------------ headroom

@@ -76,6 +76,40 @@ def test_ngspice_transient_file():
 
 
 # ------------------------------------------------------------------------------
+# Last point written twice
+# ------------------------------------------------------------------------------
+
+def test_repeated_last_point_keeps_the_last_row():
+    t, vectors = read_wrdata(CASES / "repeated_end.txt")
+    np.testing.assert_array_equal(t, [31.6614, 31.6714, 31.6814, 31.6914, 31.7014])
+    assert vectors["v(xdut.wp1)"][-1] == 0.270654152
+    assert vectors["v(xdut.wn1)"][-1] == 0.290112437
+    assert vectors["v(xdut.wp1)"][-2] == 0.270654069
+    assert all(values.size == t.size for values in vectors.values())
+
+
+def test_repeated_last_point_of_a_complex_table(tmp_path):
+    text = AC + " 1.00000000e+02  7.00000000e-01 -4.00000000e-01  1.00000000e+00  0.00000000e+00\n"
+    f, vectors = read_wrdata(table(tmp_path, text), complex_data=True)
+    np.testing.assert_array_equal(f, [10.0, 100.0])
+    assert vectors["v(b)"][1] == 0.7 - 0.4j
+
+
+def test_identical_last_rows_give_one_point(tmp_path):
+    text = TRANSIENT + " 3.00000000e-03  4.00000000e+00 -4.00000000e-03\n"
+    t, vectors = read_wrdata(table(tmp_path, text))
+    np.testing.assert_array_equal(t, [0.0, 1e-3, 3e-3])
+    np.testing.assert_array_equal(vectors["i(v1)"], [-1e-3, -2e-3, -4e-3])
+
+
+@pytest.mark.parametrize("name, line", [("scale falls", 4), ("scale repeats", 4), ("first repeats", 3),
+                                        ("two repeats", 5), ("falls after", 5)])
+def test_scale_fault_names_its_line(tmp_path, name, line):
+    with pytest.raises(MeasureError, match=f"does not increase at line {line}$"):
+        read_wrdata(table(tmp_path, GARBLED[name]))
+
+
+# ------------------------------------------------------------------------------
 # Missing and garbled tables
 # ------------------------------------------------------------------------------
 
@@ -98,7 +132,11 @@ GARBLED = {
     "minus nan":      TRANSIENT.replace("-2.00000000e-03", "-nan"),
     "infinite":       TRANSIENT.replace("4.00000000e+00", "inf"),
     "scale falls":    TRANSIENT.replace("3.00000000e-03", "0.50000000e-03"),
-    "scale repeats":  TRANSIENT.replace("3.00000000e-03", "1.00000000e-03"),
+    "scale repeats":  TRANSIENT.replace("3.00000000e-03", "1.00000000e-03") + " 4.0e-03 5.0 -5.0e-03\n",
+    "first repeats":  TRANSIENT.replace("1.00000000e-03", "0.00000000e+00"),
+    "two repeats":    TRANSIENT + " 3.0e-03 4.0 -4.0e-03\n 3.0e-03 4.0 -4.0e-03\n",
+    "falls after":    TRANSIENT + " 3.0e-03 4.0 -4.0e-03\n 2.0e-03 4.0 -4.0e-03\n",
+    "one point twice": " time v(b)\n 1.0e-03 1.0\n 1.0e-03 1.0\n",
     "repeated name":  TRANSIENT.replace("i(v1)", "v(b) "),
 }
 
