@@ -62,27 +62,54 @@ XM9c    out d5 xp9 vdd          sg13_lv_pmos  w=50u l=1u ng=5         as=11p ad=
 *------------------------------------------------------------------------
 * Input dividers
 *------------------------------------------------------------------------
-* The bulk node sits on the MIM top plate. Each pseudo-resistor is two
-* cut-off lv PMOS back to back with their wells at vdd, so no extra well
-* loads wp or wn, and their junction leakage into the bulk node offsets
-* part of the well diode leakage at 70 C.
-XCB1p   wp in1p            cap_cmim      w=10.4u l=10.4u  $ 162 fF, equal on all six inputs so the three weights match; its size is the plan's (BP feedforward 2 % at most)
-XMR1pa  r1p in1p in1p vdd  sg13_lv_pmos  w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum width, 10 um long: a TOhm pair
-XMR1pb  r1p wp wp vdd      sg13_lv_pmos  w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ as XMR1pa
-XCB2p   wp in2p            cap_cmim      w=10.4u l=10.4u  $ as XCB1p
-XMR2pa  r2p in2p in2p vdd  sg13_lv_pmos  w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ as XMR1pa
-XMR2pb  r2p wp wp vdd      sg13_lv_pmos  w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ as XMR1pa
-XCB3p   wp in3p            cap_cmim      w=10.4u l=10.4u  $ as XCB1p
-XMR3pa  r3p in3p in3p vdd  sg13_lv_pmos  w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ as XMR1pa
-XMR3pb  r3p wp wp vdd      sg13_lv_pmos  w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ as XMR1pa
-XCB1n   wn in1n            cap_cmim      w=10.4u l=10.4u  $ as XCB1p
-XMR1na  r1n in1n in1n vdd  sg13_lv_pmos  w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ as XMR1pa
-XMR1nb  r1n wn wn vdd      sg13_lv_pmos  w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ as XMR1pa
-XCB2n   wn in2n            cap_cmim      w=10.4u l=10.4u  $ as XCB1p
-XMR2na  r2n in2n in2n vdd  sg13_lv_pmos  w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ as XMR1pa
-XMR2nb  r2n wn wn vdd      sg13_lv_pmos  w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ as XMR1pa
-XCB3n   wn in3n            cap_cmim      w=10.4u l=10.4u  $ as XCB1p
-XMR3na  r3n in3n in3n vdd  sg13_lv_pmos  w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ as XMR1pa
-XMR3nb  r3n wn wn vdd      sg13_lv_pmos  w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ as XMR1pa
+* The divider is compensated: each stack conducts so that an input's DC
+* weight on its bulk node equals its capacitive weight, with the pair's
+* gate-edge junctions counted as the rest of the node. A stack is three
+* back-to-back pairs of cut-off lv PMOS in series, gates on the outer ends
+* of each pair. Each pair sits in its own n-well tied to its common drain,
+* because with the wells at vdd the body effect made the resistive path
+* nonlinear (3.9 % THD at tt) and the well leakage shifted every bulk node.
+XCB1p   wp in1p          cap_cmim      w=10.4u l=10.4u  $ 162 fF, equal on all six inputs so the three weights match; BP feedforward 2 % at most
+XMR1p1  r1p_1 in1p in1p r1p_1       sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ W/L 0.83 outweighs the pair junctions at fast; 2.7 um2 holds a stack within 1.4 % (1 sigma)
+XMR1p2  r1p_1 r1p_2 r1p_2 r1p_1     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR1p3  r1p_3 r1p_2 r1p_2 r1p_3     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR1p4  r1p_3 r1p_4 r1p_4 r1p_3     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR1p5  r1p_5 r1p_4 r1p_4 r1p_5     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR1p6  r1p_5 wp wp r1p_5           sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XCB2p   wp in2p          cap_cmim      w=10.4u l=10.4u  $ as XCB1p
+XMR2p1  r2p_1 in2p in2p r2p_1       sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR2p2  r2p_1 r2p_2 r2p_2 r2p_1     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR2p3  r2p_3 r2p_2 r2p_2 r2p_3     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR2p4  r2p_3 r2p_4 r2p_4 r2p_3     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR2p5  r2p_5 r2p_4 r2p_4 r2p_5     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR2p6  r2p_5 wp wp r2p_5           sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XCB3p   wp in3p          cap_cmim      w=10.4u l=10.4u  $ as XCB1p
+XMR3p1  r3p_1 in3p in3p r3p_1       sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR3p2  r3p_1 r3p_2 r3p_2 r3p_1     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR3p3  r3p_3 r3p_2 r3p_2 r3p_3     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR3p4  r3p_3 r3p_4 r3p_4 r3p_3     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR3p5  r3p_5 r3p_4 r3p_4 r3p_5     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR3p6  r3p_5 wp wp r3p_5           sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XCB1n   wn in1n          cap_cmim      w=10.4u l=10.4u  $ as XCB1p
+XMR1n1  r1n_1 in1n in1n r1n_1       sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR1n2  r1n_1 r1n_2 r1n_2 r1n_1     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR1n3  r1n_3 r1n_2 r1n_2 r1n_3     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR1n4  r1n_3 r1n_4 r1n_4 r1n_3     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR1n5  r1n_5 r1n_4 r1n_4 r1n_5     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR1n6  r1n_5 wn wn r1n_5           sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XCB2n   wn in2n          cap_cmim      w=10.4u l=10.4u  $ as XCB1p
+XMR2n1  r2n_1 in2n in2n r2n_1       sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR2n2  r2n_1 r2n_2 r2n_2 r2n_1     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR2n3  r2n_3 r2n_2 r2n_2 r2n_3     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR2n4  r2n_3 r2n_4 r2n_4 r2n_3     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR2n5  r2n_5 r2n_4 r2n_4 r2n_5     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR2n6  r2n_5 wn wn r2n_5           sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XCB3n   wn in3n          cap_cmim      w=10.4u l=10.4u  $ as XCB1p
+XMR3n1  r3n_1 in3n in3n r3n_1       sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR3n2  r3n_1 r3n_2 r3n_2 r3n_1     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR3n3  r3n_3 r3n_2 r3n_2 r3n_3     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR3n4  r3n_3 r3n_4 r3n_4 r3n_3     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR3n5  r3n_5 r3n_4 r3n_4 r3n_5     sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
+XMR3n6  r3n_5 wn wn r3n_5           sg13_lv_pmos  w=1.5u l=1.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as XMR1p1
 
 .ends mi_ota

@@ -4,6 +4,9 @@
 
 # ------------------------------------------------------------ device sizes
 # Total width as in cells/mi_ota.spice, split evenly over the fingers.
+# XMR is one back-to-back pair of a stack, two fingers on a shared drain
+# with their gates apart, each finger one of the stack devices XMR1p1 to
+# XMR3n6. The dummies at the ends of the stack rows are XMR cells too.
 
 #          name      w (um)  l (um)  fingers
 set sizes {
@@ -38,23 +41,12 @@ set sizes {
            XM9       20      2       4
            XM9c      50      1       5
            XCB1p     10.4    10.4    1
-           XMR1pa    0.15    10      1
-           XMR1pb    0.15    10      1
            XCB2p     10.4    10.4    1
-           XMR2pa    0.15    10      1
-           XMR2pb    0.15    10      1
            XCB3p     10.4    10.4    1
-           XMR3pa    0.15    10      1
-           XMR3pb    0.15    10      1
            XCB1n     10.4    10.4    1
-           XMR1na    0.15    10      1
-           XMR1nb    0.15    10      1
            XCB2n     10.4    10.4    1
-           XMR2na    0.15    10      1
-           XMR2nb    0.15    10      1
            XCB3n     10.4    10.4    1
-           XMR3na    0.15    10      1
-           XMR3nb    0.15    10      1
+           XMR       3.0     1.8     2
 }
 
 # ------------------------------------------------------------ connections
@@ -77,20 +69,24 @@ set nets {
     XM9    {xp9  d5  vdd}     XM9c   {out  d5  xp9}
     XCB1p  {wp in1p}          XCB2p  {wp in2p}         XCB3p  {wp in3p}
     XCB1n  {wn in1n}          XCB2n  {wn in2n}         XCB3n  {wn in3n}
-    XMR1pa {r1p in1p in1p}    XMR1pb {r1p wp wp}
-    XMR2pa {r2p in2p in2p}    XMR2pb {r2p wp wp}
-    XMR3pa {r3p in3p in3p}    XMR3pb {r3p wp wp}
-    XMR1na {r1n in1n in1n}    XMR1nb {r1n wn wn}
-    XMR2na {r2n in2n in2n}    XMR2nb {r2n wn wn}
-    XMR3na {r3n in3n in3n}    XMR3nb {r3n wn wn}
+}
+
+# Pairs XMRks12, XMRks34 and XMRks56 of input k on side s, input end
+# first: outer node, shared drain and well, outer node. Each gate is tied
+# to the outer node beside it. IN, R_n and BULK stand for in1p, r1p_n and
+# wp on the first input of the p side.
+set stack_pairs {
+    12     {IN   R_1  R_2}
+    34     {R_2  R_3  R_4}
+    56     {R_4  R_5  BULK}
 }
 
 set nmos_names {XM3 XM4 XM5 XM6 XM5c XM6c XMa5 XMa6}
 set ports      {in1p in1n in2p in2n in3p in3n out ib vbg wp wn vdd vss}
 
 # nets of the two halves, in mirrored order
-set p_side {wp in1p in2p in3p r1p r2p r3p s1 d1 g6 x6}
-set n_side {wn in1n in2n in3n r1n r2n r3n s2 d2 g5 x5}
+set p_side {wp in1p in2p in3p s1 d1 g6 x6}
+set n_side {wn in1n in2n in3n s2 d2 g5 x5}
 
 # ------------------------------------------------------------ floorplan rules
 # All values in um.
@@ -103,7 +99,7 @@ set spine_pitch  0.7
 set tie_height   0.6
 set well_margin  0.5
 set well_gap     3.0
-set cap_pitch    14.0
+set well_space   1.8
 set centre       80.0
 
 drc off
@@ -175,7 +171,9 @@ proc label_position {name} {
     return [list [lindex $position 0] [lindex $position 1]]
 }
 
-proc mos_cell {name model} {
+# Fingers with separate gates get no gate via, because their gates are
+# wired on Metal1 beside the cell.
+proc mos_cell {name model {separate_gates 0}} {
     global sizes device
     set index [lsearch -exact $sizes $name]
     lassign [lrange $sizes [expr {$index + 1}] [expr {$index + 3}]] width length fingers
@@ -183,26 +181,32 @@ proc mos_cell {name model} {
     # conn_gates must be off on a single finger, or the generator draws the
     # gate bar into the source and drain. Source and drain vias stop at 80 %
     # of the finger to keep their Metal2 0.21 um off the gate bar.
-    set options [list conn_gates [expr {$fingers > 1}] viasrc 80 viadrn 80]
+    set joined [expr {$fingers > 1 && !$separate_gates}]
+    set options [list conn_gates $joined viasrc 80 viadrn 80]
     if {$finger < 0.5} {
         # A narrow finger puts the gate contact beside the source and drain
         # contacts, so the gate is contacted over a fifth of its length, and
         # without a gate via, to keep the metal on the bulk nodes small.
         lappend options polycov 20 viagate 0
+    } elseif {$separate_gates} {
+        lappend options viagate 0
     }
     set cell [magic::gencell_makecell sg13g2::sg13_lv_$model \
         w $finger l $length nf $fingers m 1 topc 1 botc 0 guard 0 \
         full_metal 1 doports 1 {*}$options]
     set bbox [cell_box $cell]
     if {$fingers == 1} {set drain D} else {set drain D0}
-    set drain_x [lindex [label_position $drain] 0]
-    set gate_y [lindex [label_position G] 1]
+    if {$separate_gates} {set gate G0} else {set gate G}
+    lassign [label_position $drain] drain_x column_y
+    set gate_y [lindex [label_position $gate] 1]
     set pitch [expr {-2.0 * $drain_x / $fingers}]
     dict set device($name) cell $cell
     dict set device($name) bbox $bbox
     dict set device($name) fingers $fingers
     dict set device($name) pitch $pitch
     dict set device($name) gate_y $gate_y
+    dict set device($name) column_y $column_y
+    dict set device($name) finger $finger
     dict set device($name) narrow [expr {$finger < 0.5}]
 }
 
@@ -224,6 +228,7 @@ foreach name [dict keys $nets] {
         mos_cell $name pmos
     }
 }
+mos_cell XMR pmos 1
 
 load mi_ota
 box values 0 0 0 0
@@ -334,83 +339,160 @@ proc gaps {names} {
 }
 
 # ------------------------------------------------------------ input dividers
-# Each half holds its three MIMs in a row, each with XMRxa above it and
-# XMRxb below it, and the n half is the mirror image of the p half. The
-# bulk node stays on the top plates, the TopMetal1 links between them and
-# short drops to XMRxb on the side that faces the input group.
+# Each half holds its three MIMs in a row and above them one row of XMR
+# pairs, the three stacks with their input ends outwards and a dummy pair
+# at each end of the row. Every pair has an n-well of its own, tied to its
+# shared drain by an n+ tie under the middle column, and the wells follow
+# one another at the 1.8 um that NW.b1 asks between wells on different
+# nets. Every pair thus has the same neighbours, and as the XMR cell and
+# its tie are symmetric, the n half is the mirror image of the p half with
+# all cells in one orientation. The bulk node stays on the top plates, the
+# TopMetal1 links between them and one drop in the gap on the bulk side of
+# each MIM.
 
-set cap_y       0.0
-set upper_y     7.4
-set lower_y    -7.95
-set drop_y     -6.8
+set cap_y        0.0
+set row_bottom   6.0
+set link_y      -8.05
 set group_left_edge [expr {$centre - 16.1}]
 set column_offset [expr {$group_left_edge - 1.0 - 2.6 - 0.6 - 5.8 - $centre}]
 
-# Metal1 up to Metal4 at one point, with Metal2 and Metal3 over their area rule
-proc via_stack {x y} {
+# Each stack sits inwards of its MIM, its bulk end about 1 um short of
+# the next bottom plate, so that the rows stay close to the width of the
+# PMOS rows. Every top plate drops to Metal4 beside its own MIM, 0.5 um
+# clear of its bottom plate, and Metal4 runs on to the bulk end, so that
+# the drops of all six stacks see their plates alike.
+set bulk_end     14.4
+set plate_drop   6.8
+
+# pair row from the XMR cell
+lassign [bbox_of XMR] row_x1 row_y1 row_x2 row_y2
+set pair_pitch    [expr {$row_x2 - $row_x1 + $well_space}]
+set cap_pitch     [expr {3 * $pair_pitch}]
+set row_origin    [expr {$row_bottom - $row_y1}]
+set row_top       [expr {$row_origin + $row_y2}]
+set column_y      [expr {$row_origin + [dict get $device(XMR) column_y]}]
+set gate_y        [expr {$row_origin + [dict get $device(XMR) gate_y]}]
+set contact_x     [dict get $device(XMR) pitch]
+set end_offset    [expr {$pair_pitch + $contact_x}]
+set stack_shift   [expr {$bulk_end - $end_offset}]
+
+# The tie is one contact high and 0.44 um wide for the Activ area rule.
+# It keeps 0.03 um off the pSD that overlaps the gates by 0.3 um, and the
+# well covers it by 0.24 um in a tongue under the middle column.
+set active_half   [expr {[dict get $device(XMR) finger] / 2.0}]
+set pair_tie_top  [expr {$column_y - $active_half - 0.33}]
+set pair_tie_bottom [expr {$pair_tie_top - 0.3}]
+set tie_half      0.22
+set tongue_half   [expr {$tie_half + 0.24}]
+set tongue_bottom [expr {$pair_tie_bottom - 0.24}]
+
+# drawn pair well, generator well plus tongue
+set body_width    [expr {$row_x2 - $row_x1}]
+set body_height   [expr {2 * ($active_half + 0.31)}]
+set tongue_height [expr {$column_y - $active_half - 0.31 - $tongue_bottom}]
+set pair_well     [list $body_width [expr {$body_height + $tongue_height}] \
+    [expr {$body_width * $body_height + 2 * $tongue_half * $tongue_height}]]
+
+proc net_label {net x y layer} {
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um \
+        [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $net c $layer
+}
+
+# Metal2 of a column up to Metal4, with Metal3 over its area rule. The
+# column's own Via1 is used, because a second one beside it breaks V1.b.
+proc column_up {x y} {
     global via_width
-    square via1 $x $y $via_width
     square via2 $x $y $via_width
     square via3 $x $y $via_width
-    vline m2 $x $y [expr {$y - 0.3}] $via_width
     vline m3 $x $y [expr {$y - 0.3}] $via_width
 }
 
-# join a pseudo-resistor's gate contact to its column on the given side
-proc gate_to_end {x y side} {
-    set end [expr {$x + $side * 5.22}]
-    set inner [expr {$x + $side * 0.8}]
-    rect m1 [expr {min($inner, $end - 0.15)}] [expr {$y + 0.1}] [expr {max($inner, $end + 0.15)}] [expr {$y + 0.31}]
-    rect m1 [expr {$end - 0.15}] [expr {$y - 0.205}] [expr {$end + 0.15}] [expr {$y + 0.31}]
+# TopMetal1 down to Metal4
+proc top_drop {x} {
+    global cap_y via_width
+    rect m5 [expr {$x - 0.5}] [expr {$cap_y - 0.7}] [expr {$x + 0.5}] [expr {$cap_y + 0.8}]
+    square via5 $x [expr {$cap_y + 0.3}] 0.62
+    square via4 $x [expr {$cap_y - 0.3}] $via_width
+}
+
+# rectangle from u1 to u2 along a stack that starts at x and runs to side
+proc along {layer x side u1 y1 u2 y2} {
+    set a [expr {$x + $side * $u1}]
+    set b [expr {$x + $side * $u2}]
+    rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
+}
+
+# XMR cell at x with its tie and tongue, each gate joined to the outer
+# column beside it
+proc pair {name x {middle ""}} {
+    global device row_origin row_y1 column_y gate_y contact_x
+    global pair_tie_top pair_tie_bottom tie_half tongue_half tongue_bottom
+    place [dict get $device(XMR) cell] $name $x $row_origin
+    rect nwell [expr {$x - $tongue_half}] $tongue_bottom \
+        [expr {$x + $tongue_half}] [expr {$row_origin + $row_y1 + 0.1}]
+    rect nsd [expr {$x - $tie_half}] $pair_tie_bottom [expr {$x + $tie_half}] $pair_tie_top
+    rect nsc [expr {$x - 0.15}] $pair_tie_bottom [expr {$x + 0.15}] $pair_tie_top
+    rect m1 [expr {$x - 0.15}] $pair_tie_bottom [expr {$x + 0.15}] $column_y
+    foreach side {-1 1} {
+        set column_x [expr {$x + $side * $contact_x}]
+        rect m1 [expr {$column_x - 0.15}] $column_y [expr {$column_x + 0.15}] [expr {$gate_y + 0.15}]
+        hline m1 $gate_y $column_x [expr {$column_x - $side * 0.3}] 0.3
+    }
+    if {$middle ne ""} {
+        net_label $middle $x $column_y m1
+    }
+}
+
+# Three pairs centred on x from the input end, the outer columns of
+# neighbouring pairs joined over the well gap at gate height
+proc stack {index half x side} {
+    global stack_pairs pair_pitch contact_x gate_y
+    set map [list R r$index$half IN in$index$half BULK w$half]
+    set position -1
+    foreach {fingers nodes} $stack_pairs {
+        lassign [string map $map $nodes] outer middle
+        set pair_x [expr {$x + $side * $position * $pair_pitch}]
+        pair XMR$index$half$fingers $pair_x $middle
+        if {$position > -1} {
+            hline m1 $gate_y [expr {$pair_x - $side * $contact_x}] \
+                [expr {$pair_x - $side * ($pair_pitch - $contact_x)}] 0.3
+            net_label $outer [expr {$pair_x - $side * $pair_pitch / 2.0}] $gate_y m1
+        }
+        incr position
+    }
 }
 
 proc divider_column {index side} {
-    global centre cap_pitch column_offset cap_y upper_y lower_y drop_y device nets via_width
-    set p_names [list XCB${index}p XMR${index}pa XMR${index}pb]
-    if {$side > 0} {
-        lassign $p_names cap upper lower
-    } else {
-        lassign [string map {p n} $p_names] cap upper lower
-    }
+    global centre cap_pitch column_offset cap_y column_y plate_drop stack_shift end_offset
+    global device nets via_width
+    set half [expr {$side > 0 ? "p" : "n"}]
+    set cap XCB$index$half
     set x [expr {$centre + $side * ($column_offset - (3 - $index) * $cap_pitch)}]
-    set inward $side
-    set mirror [expr {$side < 0}]
-
     place [dict get $device($cap) cell] $cap $x $cap_y
-    place [dict get $device($upper) cell] $upper $x $upper_y $mirror
-    place [dict get $device($lower) cell] $lower $x $lower_y $mirror
-    set input [lindex [dict get $nets $cap] 1]
-    # Metal1 and Metal2 on the minimum contacts are under their area rules
-    foreach y [list $upper_y $lower_y] {
-        foreach end {-5.22 5.22} {
-            rect m1 [expr {$x + $end - 0.15}] [expr {$y - 0.3}] [expr {$x + $end + 0.15}] [expr {$y + 0.1}]
-        }
-        vline m2 [expr {$x + $inward * 5.22}] [expr {$y - 0.1}] [expr {$y - 0.4}] $via_width
-    }
+    set stack_x [expr {$x + $side * $stack_shift}]
+    stack $index $half $stack_x $side
 
-    # bottom plate up to the gate of XMRxa and its inner column
-    set plate_x [expr {$x + $inward * 4.2}]
-    square via4 $plate_x [expr {$cap_y + 5.5}] $via_width
-    vline m4 $plate_x [expr {$cap_y + 5.5}] [expr {$upper_y + 0.205}] $via_width
-    via_stack $plate_x [expr {$upper_y + 0.205}]
-    gate_to_end $x $upper_y $inward
-    box values [grid [expr {$plate_x - 0.1}]]um [grid [expr {$upper_y - 1.0}]]um \
-        [grid [expr {$plate_x + 0.1}]]um [grid [expr {$upper_y - 0.8}]]um
-    label $input c m4
+    # bottom plate to the input end
+    set input [lindex [dict get $nets $cap] 1]
+    set input_x [expr {$stack_x - $side * $end_offset}]
+    set plate_x [expr {$x - $side * 5.5}]
+    set plate_y [expr {$cap_y + 5.5}]
+    square via4 $plate_x $plate_y $via_width
+    hline m4 $plate_y $plate_x $input_x $via_width
+    vline m4 $input_x $plate_y $column_y $via_width
+    column_up $input_x $column_y
+    net_label $input [expr {($plate_x + $input_x) / 2.0}] $plate_y m4
     port make
 
-    # top plate down through TopVia1 to the gate of XMRxb and its inner column
-    rect m6 [expr {$plate_x - 1.0}] [expr {$drop_y - 1.0}] [expr {$plate_x + 1.0}] [expr {$cap_y - 3.0}]
-    rect m5 [expr {$plate_x - 0.5}] [expr {$drop_y - 1.0}] [expr {$plate_x + 0.5}] [expr {$drop_y + 0.5}]
-    square via5 $plate_x $drop_y 0.62
-    square via4 $plate_x [expr {$drop_y - 0.6}] $via_width
-    vline m4 $plate_x [expr {$drop_y - 0.6}] [expr {$lower_y + 0.205}] $via_width
-    via_stack $plate_x [expr {$lower_y + 0.205}]
-    gate_to_end $x $lower_y $inward
-
-    # outer columns of both pseudo-resistors, under the bottom plate
-    set outer_x [expr {$x - $inward * 5.22}]
-    vline m2 $outer_x $lower_y $upper_y $via_width
+    # top plate through TopVia1 beside the MIM, on to the bulk end
+    set drop_x [expr {$x + $side * $plate_drop}]
+    set bulk_x [expr {$stack_x + $side * $end_offset}]
+    along m6 $x $side 4.0 [expr {$cap_y - 1.0}] [expr {$plate_drop + 1.0}] [expr {$cap_y + 1.0}]
+    top_drop $drop_x
+    hline m4 [expr {$cap_y - 0.3}] $drop_x $bulk_x $via_width
+    vline m4 $bulk_x [expr {$cap_y - 0.3}] $column_y $via_width
+    column_up $bulk_x $column_y
     return $x
 }
 
@@ -430,29 +512,19 @@ foreach side {1 -1} {
     }
 }
 
-# one vdd well for each half, tied above XMRxa and again below XMRxb
-set upper_tie_bottom [expr {$upper_y + 0.36 + 0.6}]
-set upper_tie_top [expr {$upper_tie_bottom + $tie_height}]
-set lower_tie_top [expr {$lower_y - 0.56 - 0.6}]
-set lower_tie_bottom [expr {$lower_tie_top - $tie_height}]
-set vdd_track_y [expr {$upper_tie_top + 1.2}]
+# dummy pairs at the row ends, all on vdd, with the vdd track above
+set vdd_track_y [expr {$row_top + 0.6}]
 foreach side {1 -1} {
-    set first [dict get $columns $side 1]
-    set last [dict get $columns $side 3]
-    set left [expr {min($first, $last) - 5.68}]
-    set right [expr {max($first, $last) + 5.68}]
-    tie ns $left $upper_tie_bottom $right $upper_tie_top
-    tie ns $left $lower_tie_bottom $right $lower_tie_top
-    rect nwell [expr {$left - $well_margin}] [expr {$lower_tie_bottom - $well_margin}] \
-        [expr {$right + $well_margin}] [expr {$upper_tie_top + $well_margin}]
-    foreach index {1 2} {
-        set gap_x [expr {([dict get $columns $side $index] + [dict get $columns $side [expr {$index + 1}]]) / 2.0}]
-        set tie_y [expr {($upper_tie_bottom + $upper_tie_top) / 2.0}]
-        square via1 $gap_x $tie_y 0.3
-        pin top vdd below m2 $gap_x $tie_y
+    set half [expr {$side > 0 ? "p" : "n"}]
+    set outer_x [expr {[dict get $columns $side 1] + $side * ($stack_shift - 2 * $pair_pitch)}]
+    set inner_x [expr {[dict get $columns $side 3] + $side * ($stack_shift + 2 * $pair_pitch)}]
+    foreach dummy_x [list $outer_x $inner_x] number {1 2} {
+        pair XMR${half}_dummy$number $dummy_x
+        rect m1 [expr {$dummy_x - 0.15}] $column_y [expr {$dummy_x + 0.15}] $gate_y
+        hline m1 $gate_y [expr {$dummy_x - $contact_x}] [expr {$dummy_x + $contact_x}] 0.3
+        pin top vdd below m2 $dummy_x $column_y
     }
 }
-set divider_bottom [expr {$lower_tie_bottom - $well_margin}]
 
 # ------------------------------------------------------------ input group
 # Four equal wells A B B A (wp wn wn wp), each holding one XM1x or XM2x
@@ -467,7 +539,6 @@ set ring_gap   2.0
 set well_height 6.78
 
 # wells placed so that both links are equally long
-set link_y [expr {$lower_y - 0.1}]
 set wn_rise 3.2
 set wp_fall 1.0
 set group_top [expr {$link_y + $well_height / 2.0 + ($wp_fall - $wn_rise) / 2.0}]
@@ -537,13 +608,11 @@ foreach end $strap_ends {
 strap wn $strap_wn_y
 strap wp $strap_wp_y
 
-# links from the straps to the XMRxb columns of their own half
-set p_end [expr {[dict get $columns 1 3] + 5.22}]
-set n_end [expr {[dict get $columns -1 3] - 5.22}]
+# links from the straps to the top plate drops of the inner MIMs
+set p_end [expr {[dict get $columns 1 3] + $plate_drop}]
+set n_end [expr {[dict get $columns -1 3] - $plate_drop}]
 foreach end_x [list $p_end $n_end] {
-    square via2 $end_x $link_y $via_width
-    square via3 $end_x $link_y $via_width
-    vline m3 $end_x $link_y [expr {$link_y - 0.3}] $via_width
+    vline m4 $end_x $link_y $cap_y $stub_width
 }
 hline m4 $link_y $p_end $strap_left $stub_width
 vline m4 $strap_left $link_y $strap_wp_y $stub_width
@@ -627,7 +696,7 @@ set c4 {vdd xp13 ib {xp7 xp8} {s1 s2} {g6 g5} {xp17 xp16} d5}
 set c5 {vdd {xp9 xp10} {out d5} {d1 d2} {g6 g5} {x6 x5}}
 set c6 {{d1 d2} {x6 x5} {g6 g5} {out d5} vss}
 
-set y [expr {min($divider_bottom, $ring_bottom) - 0.6}]
+set y [expr {$ring_bottom - 0.6}]
 set y [channel 3 $y $c3]
 
 # ------------------------------------------------------------ PMOS rows
@@ -820,6 +889,9 @@ foreach well $well_boxes {
     puts [format "mi_ota: input well %.3f x %.3f um, area %.3f um2, perimeter %.3f um" \
         $width $height [expr {$width * $height}] [expr {2 * ($width + $height)}]]
 }
+lassign $pair_well width height area
+puts [format "mi_ota: pair well %.3f x %.3f um, area %.3f um2, perimeter %.3f um" \
+    $width $height $area [expr {2 * ($width + $height)}]]
 file mkdir build/gds
 gds write build/gds/mi_ota.gds
 quit -noprompt
