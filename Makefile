@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists check-netlists layout rules layout-png signoff test pending sim vcm-runs offset-run crossings clean
+.PHONY: all setup netlists check-netlists layout rules layout-png signoff test pending sim vcm-runs offset-run fast-mismatch crossings clean
 
 all: check-netlists layout rules signoff
 
@@ -69,6 +69,11 @@ vcm-runs: netlists
 # high, LP and AP DC and THD at 100 mVpp (review R5 and B4)
 offset-run: netlists layout
 	signoff sim signoff/smiquad.toml distortion --corner slow --at vcm=0.325 --samples 30 --out build/offset_run
+
+# record outside CI: ten mismatch seeds of the response testbench at the
+# fast corner, where the stacks' conductance spread sets the weights
+fast-mismatch: netlists layout
+	signoff sim signoff/smiquad.toml response --corner fast --samples 10 --out build/fast_mismatch
 
 # record outside CI: the shortest testbench of each block at the corners'
 # crossings of records/crossings.toml

@@ -20,7 +20,9 @@ import settle  # noqa: E402
 
 F0 = 100.0
 F_SIGNAL = F0 / 10
-PERIODS = 8
+# from the settled state the filter and its bulk nodes settle within two
+# periods at every corner, and THD is read over the last two
+PERIODS = 4
 
 
 def folder():
@@ -45,27 +47,29 @@ def output_noise():
         "",
     ]))
     circuit, control = settle.split_deck(deck)
-    settle.settle_band("noise", "low", circuit, control)
+    state = settle.settle_band("noise", "low", circuit, control)
     f, data = measure.read_wrdata(folder() / "noise.txt")
-    return measure.integrate_noise(f, data["onoise_spectrum"], 1.0, 2 * F0)
+    return measure.integrate_noise(f, data["onoise_spectrum"], 1.0, 2 * F0), state
 
 
-def transient(amplitude, index):
-    """THD and fundamental rms of LP for a differential input of the given peak."""
+def transient(amplitude, index, state):
+    """THD and fundamental rms of LP for a differential input of the given peak, from the settled state."""
     half = amplitude / 2
     name = f"tran{index}"
-    settle.run(name, [
-        f".include {ROOT / 'benches' / 'fixture.spi'}",
-        "vdd vdd 0 dc {vdd} pwl(0 0 5m {vdd})",
+    # the fixture's power-up ramps are left out, as in the settling runs
+    fixture = settle.constant(settle.expanded(ROOT / "benches", f".include {ROOT / 'benches' / 'fixture.spi'}"))
+    settle.run(name, fixture + [
+        "vdd vdd 0 dc {vdd}",
         f"vsigp sigp 0 sin({{vcm}} {half:.6g} {F_SIGNAL:g} 0 0 0)",
         f"vsign sign 0 sin({{vcm}} {half:.6g} {F_SIGNAL:g} 0 0 180)",
+        f".include {state}",
     ], [
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(lp) v(vcm)",
-        f"tran {1 / F_SIGNAL / 400:g} {PERIODS / F_SIGNAL:g} 0 50u uic",
+        f"tran {1 / F_SIGNAL / 400:g} {PERIODS / F_SIGNAL:g} 0 50u",
         f"wrdata {name}.txt v(lp) v(vcm)",
-    ])
+    ], f"{amplitude * 1e3:.4g} mVpk differential at {F_SIGNAL:g} Hz, {PERIODS} periods")
     t, data = measure.read_wrdata(folder() / f"{name}.txt")
     lp = data["v(lp)"] - data["v(vcm)"]
     window = t >= t[-1] - 2 / F_SIGNAL
@@ -74,13 +78,14 @@ def transient(amplitude, index):
 
 
 def main():
-    noise = output_noise()
+    sys.stdout.reconfigure(line_buffering=True)
+    noise, state = output_noise()
     print(f"noise_lp_uvrms = {noise * 1e6:.6g}")
 
     tones = {}
 
     def thd_of(amplitude):
-        thd, tone = transient(amplitude, len(tones) + 1)
+        thd, tone = transient(amplitude, len(tones) + 1, state)
         tones[amplitude] = tone
         print(f"thd at {amplitude * 1e3:.4g} mVpk differential: {thd:.4g} %")
         return thd

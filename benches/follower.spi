@@ -2,7 +2,8 @@
 * follower.spi  one MI-OTA wired as the input follower gm6, with its bank
 * ---------------------------------------------------------------------------
 * The deck gives the supply source on vdd, the signal sources on sigp and
-* sign, the VCM source on cmsrc and the next stage's MI inputs on vi.
+* sign, the VCM source on cmsrc, the next stage's MI inputs on vi and a
+* load on the bank's ib1.
 
 .include ../cells/smiquad.spice
 .param range_high=0
@@ -22,8 +23,8 @@ xdwpb  wp 0 ddnwpsub w={well_w} l={well_l}
 xdwna  wn 0 ddnwpsub w={well_w} l={well_l}
 xdwnb  wn 0 ddnwpsub w={well_w} l={well_l}
 
-* unused bank outputs feed OTA-like PMOS diodes so that the bank sits as in the filter
-xl1 ib1 ib1 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* unused bank outputs feed OTA-like PMOS diodes so that the bank sits as in
+* the filter; the deck loads ib1
 xl2 ib2 ib2 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xl3 ib3 ib3 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xl4 ib4 ib4 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u

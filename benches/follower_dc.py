@@ -18,6 +18,7 @@ LEVELS = {"pos": 0.05, "neg": -0.05}
 
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)
     circuit, control = settle.split_deck(ROOT / "benches" / "follower_dc.sp")
     points = {}
     for case, volts in LEVELS.items():

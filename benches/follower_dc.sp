@@ -20,6 +20,9 @@ xnext1 vi 0 cap_cmim w={cb_w} l={cb_w}
 xnext2 vi 0 cap_cmim w={cb_w} l={cb_w}
 xnext3 vi 0 cap_cmim w={cb_w} l={cb_w}
 
+* the bank's ib1 into an OTA-like PMOS diode
+xl1 ib1 ib1 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+
 .control
 wrdata follower_dc_{case}_op.txt v(vi) v(vcm) v(vinp) v(vinn)
 .endc

@@ -150,7 +150,10 @@ def stability(bands=RANGES):
             if not np.array_equal(f, f_i):
                 raise ValueError(f"stability runs of probe {k} have different frequency points")
             gain = loop.double_injection(volts[f"v({driver})"], volts[f"v({load})"], amps[f"i(vz{k})"])
-            crossing, margin = loop.phase_margin(f, gain)
+            # Without gm3, LP reaches BP at DC through the pseudo-resistors on
+            # gm3's bulk node wn3, a positive loop through gm1, so gm3's return
+            # ratio starts at 180 degrees while the filter is stable.
+            crossing, margin = loop.phase_margin(f, gain, sign_at_dc=name != "gm3")
             show(f"pm_{name}_{band}_deg", margin)
             show(f"fu_{name}_{band}_over_f0", crossing / f0)
             if name == "loop":
@@ -171,6 +174,11 @@ def operating_point(path):
     return {name: float(values[0]) for name, values in data.items()}
 
 
+WEIGHT_INPUTS = ("1p", "2p", "3p", "1n", "2n", "3n")
+WEIGHT_DC_HZ = 1e-4
+WEIGHT_BAND_HZ = 1e4
+
+
 def divider(bands=RANGES):
     corners = []
     for band in bands:
@@ -189,6 +197,17 @@ def divider(bands=RANGES):
                 corners.append(corner)
         show(f"bulk_split_{band}_mv", 1000 * (point["v(wp)"] - point["v(wn)"]))
         show(f"offset_{band}_mv", 1000 * (point["v(vi)"] - point["v(vinp)"]))
+
+        # weight cell: each input driven alone, read on its own bulk node
+        for name in WEIGHT_INPUTS:
+            f, data = measure.read_wrdata(folder() / f"divider_{band}_w{name}.txt", complex_data=True)
+            bulk = "v(wp1)" if name.endswith("p") else "v(wn1)"
+            dc, band_weight = measure.divider_weight(f, data[bulk] / data[f"v(a{name})"],
+                                                     WEIGHT_DC_HZ, WEIGHT_BAND_HZ)
+            show(f"weight_dc_in{name}_{band}", dc)
+            show(f"weight_band_in{name}_{band}", band_weight)
+            show(f"weight_ratio_in{name}_{band}", dc / band_weight)
+            show("weight_ratio", dc / band_weight)
     show("corner_hz", max(corners))
 
 

@@ -14,13 +14,13 @@ vdd vdd 0 dc {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(vinp) v(vinn) v(vcm) v(lp) v(hp) v(bp) v(bs) v(ap)
-* Drive runs 0.35 s before the low range's 0.5 s base period, where the
-* bulk nodes' drift still moves Q by 1 % at 0.1 s, and 10 ms before the
-* high range's 50 ms. Steps are 20 a period of the highest tone.
+* Drive runs 0.1 s before the low range's 0.5 s base period and 10 ms
+* before the high range's 50 ms. Steps are 10 a period of the highest tone;
+* half the step moved Q by 0.5 % at tt (design note 44).
 if high = 0
-  tran 50u 850m
+  tran 100u 600m
 else
-  tran 5u 60m
+  tran 10u 60m
 end
 wrdata response_{$band}.txt v(vinp) v(vinn) v(vcm) v(lp) v(hp) v(bp) v(bs) v(ap)
 .endc

@@ -21,12 +21,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
-from measure import settle  # noqa: E402
+from measure import settle, stacks  # noqa: E402
 
 BANDS = {"low": 0, "high": 1}
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                    r"Transient op started|no such vector|could not find", re.I | re.M)
+                    r"no such vector|could not find", re.I | re.M)
+TRANSIENT_OP = re.compile(r"Transient op started", re.I)
 BULK = re.compile(r"(^|\.)w[pn]\d*$")
+# inner nodes of the pseudo-resistor stacks, held with the bulk nodes
+STACK = re.compile(r"(^|\.)r[123][pn]_[1-5]$")
 PWL = re.compile(r"\s+pwl\s*\([^)]*\)", re.I)
 
 # ------------------------------------------------------------ settling plan
@@ -41,11 +44,10 @@ POWERUP = "tran 50u 20m 0 {cap} uic"
 # the ramp has stopped in that diode at a 50 us cap too, at slow, so two
 # smaller caps are tried before the testbench fails
 POWERUP_CAPS = ("50u", "20u", "10u")
-# The first run only has to reach a state whose time constants can be read;
-# they run from 14 ms at fast to 47 s at slow. A first run of 20 s was 1400
-# of them at fast and took 18 minutes of the supply testbench there, where
-# 0.5 s takes about a minute (design note 35).
-FIRST_SETTLING_S = 0.5
+# The first run only has to reach a state whose time constants can be read.
+# With the compensated divider they run from 0.4 ms at fast to 0.43 s at
+# slow, so 0.25 s settles tt and fast outright (design notes 35 and 44).
+FIRST_SETTLING_S = 0.25
 EXTENSIONS = 5
 # A transient deck (the response record) reads no operating point, and its
 # tone fit takes a cubic drift out of the record, so it settles for at most
@@ -79,9 +81,11 @@ MAX_DRIFT_V = 1e-3
 # state; with the bulk nodes held through 1 GOhm, 1 pA of residual is 1 mV
 # there, and the bench prints the solved error. At slow, 20 s into settling,
 # Newton needed more than its default 100 iterations (ngspice then falls
-# back to a transient operating point, which the bench rejects); at 1000 it
-# converged without gmin or source stepping.
-OPTIONS = ".option vntol=100u abstol=1e-12 itl1=1000"
+# back to a transient operating point); at 1000 it converged without gmin or
+# source stepping. With the pseudo-resistor pairs in wells of their own the
+# follower at tt found no point at a vntol of 100 uV even at 5000
+# iterations, and found one 0.7 mV from the settled state at 1 mV.
+OPTIONS = ".option vntol=1m abstol=1e-12 itl1=1000"
 
 
 def folder():
@@ -141,7 +145,13 @@ def quiet(circuit):
     return constant(circuit) + [".param signal=0"]
 
 
-def run(name, circuit, control):
+def run(name, circuit, control, what="", transient_op=False):
+    """Write and simulate one deck in the run folder; returns its log.
+
+    what is a few words on the run, printed with its name before it starts.
+    With transient_op the log may show ngspice's transient operating point,
+    which the caller then checks.
+    """
     deck = folder() / f"{name}.sp"
     deck.write_text("\n".join([
         f"* {name}",
@@ -154,12 +164,36 @@ def run(name, circuit, control):
         ".end",
         "",
     ]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder() / f"{name}.log").write_text(log)
-    if done.returncode != 0 or FAILED.search(log):
-        raise RuntimeError(f"ngspice failed in {name}; see {folder() / (name + '.log')}")
+    print(f"run {name}: {what}" if what else f"run {name}")
+    return simulate(["ngspice", "-b", deck.name], folder() / f"{name}.log", transient_op)
+
+
+def simulate(command, log_path, transient_op=False):
+    """Run a command in the folder of its log, with its output written to the log as it comes."""
+    log_path = Path(log_path)
+    with open(log_path, "w") as stream:
+        code = subprocess.Popen(command, cwd=log_path.parent, stdout=stream, stderr=subprocess.STDOUT).wait()
+    log = log_path.read_text(errors="replace")
+    if code != 0 or FAILED.search(log) or (TRANSIENT_OP.search(log) and not transient_op):
+        raise RuntimeError(f"ngspice failed in {log_path.stem}; see {log_path}")
     return log
+
+
+def checked_point(name, log, nodes):
+    """Accept an operating point that Newton left to ngspice's transient fallback only where
+    every node lies within MAX_ERROR_V of the settled state."""
+    if not TRANSIENT_OP.search(log):
+        return
+    solved = settle.read_nodes(folder() / f"{name}_op.ic")
+    common = [node for node in nodes if node in solved]
+    if not common:
+        raise RuntimeError(f"{name}: the operating point shares no node with the settled state")
+    node, error = settle.largest_shift(nodes, solved, common)
+    if abs(error) > MAX_ERROR_V:
+        raise RuntimeError(f"{name}: Newton failed and the transient operating point puts {node} "
+                           f"{error * 1e3:.3g} mV from its settled value")
+    print(f"{name}: Newton failed; the transient operating point is within {abs(error) * 1e3:.3g} mV "
+          f"of the settled state on every node ({node} the farthest)")
 
 
 def start(band):
@@ -173,7 +207,8 @@ def power_up(stem, band, circuit):
     for cap in POWERUP_CAPS:
         try:
             run(name, [ramped(line) for line in quiet(circuit)],
-                start(band) + [POWERUP.format(cap=cap), f"wrnodev {name}.ic"])
+                start(band) + [POWERUP.format(cap=cap), f"wrnodev {name}.ic"],
+                f"power-up at a {cap} step cap")
             break
         except RuntimeError:
             if cap == POWERUP_CAPS[-1]:
@@ -183,10 +218,15 @@ def power_up(stem, band, circuit):
 
 
 def settling(stem, band, circuit, state_file, seconds, index):
-    """A transient of the given length from a node file; returns the end state and the drift."""
+    """A transient of the given length from a node file; returns the end state, the drift and the record."""
     name = f"{stem}_{band}_settle{index}"
-    bulk = bulk_nodes(settle.read_nodes(state_file))
-    vectors = " ".join(f"v({node})" for node in bulk)
+    nodes = settle.read_nodes(state_file)
+    bulk = bulk_nodes(nodes)
+    # The probes hold the stacks' inner nodes too, so their drift is
+    # recorded; at slow the solver leaves them 2 mV to 3 mV of wander at a
+    # relative tolerance of 1e-3, so only the bulk nodes' drift is judged.
+    watched = bulk + stack_nodes(nodes)
+    vectors = " ".join(f"v({node})" for node in watched)
     run(name, quiet(circuit) + [f".include {state_file}"], start(band) + [
         "set wr_singlescale",
         "set wr_vecnames",
@@ -195,11 +235,22 @@ def settling(stem, band, circuit, state_file, seconds, index):
         f"tran {min(seconds / STEPS, LARGEST_STEP_S):g} {seconds:g}",
         f"wrdata {name}.txt {vectors}",
         f"wrnodev {name}.ic",
-    ])
+    ], f"{seconds:.3g} s of settling")
     t, data = measure.read_wrdata(folder() / f"{name}.txt")
     late = t >= 0.8 * t[-1]
-    drift = max(abs(data[f"v({node})"][-1] - data[f"v({node})"][late][0]) for node in bulk)
-    return folder() / f"{name}.ic", drift
+    moved = {node: abs(data[f"v({node})"][-1] - data[f"v({node})"][late][0]) for node in watched}
+    inner = [node for node in watched if node not in bulk]
+    if inner:
+        node, most = measure.worst({key: moved[key] for key in inner})
+        print(f"{name}: inner stack nodes drift up to {most * 1e3:.3g} mV over the last fifth ({node})")
+    drift = max(moved[node] for node in bulk)
+    return folder() / f"{name}.ic", drift, folder() / f"{name}.txt"
+
+
+def flat_record(record):
+    """True where every node of a settling record stays within FLAT_V over its last half."""
+    t, data = measure.read_wrdata(record)
+    return all(settle.flat_tail(t, values) for values in data.values())
 
 
 def bulk_nodes(nodes):
@@ -209,11 +260,22 @@ def bulk_nodes(nodes):
     return found
 
 
-def final(name, band, circuit, control, nodes):
-    """Bulk-node error and time constants at the settled state, then the deck's analyses if given."""
+def stack_nodes(nodes):
+    return sorted(name for name in nodes if STACK.search(name))
+
+
+def final(name, band, circuit, control, nodes, record):
+    """Bulk-node error and time constants at the settled state, then the deck's analyses if given.
+
+    record is the last settling run's wrdata file, which gives the time
+    constant of a node whose admittance reads a negative capacitance.
+    """
     bulk = bulk_nodes(nodes)
+    # Newton finds no point at slow unless the stacks' inner nodes are held
+    # too; the time constants are read on the bulk nodes alone
+    held = bulk + stack_nodes(nodes)
     injections = [f"iinj{index} 0 {node} dc 0 ac 0" for index, node in enumerate(bulk)]
-    measuring = ["set wr_singlescale", "set wr_vecnames", "op",
+    measuring = ["set wr_singlescale", "set wr_vecnames", "op", f"wrnodev {name}_op.ic",
                  f"wrdata {name}_bulk_op.txt " + " ".join(f"v({node})" for node in bulk)]
     for index, node in enumerate(bulk):
         measuring += [f"alter iinj{index} acmag=1",
@@ -222,18 +284,61 @@ def final(name, band, circuit, control, nodes):
                       f"alter iinj{index} acmag=0"]
     if control:
         measuring += ["op"] + control
-    lines = quiet(circuit) + [OPTIONS] + settle.nodeset_lines(nodes) + settle.hold_lines(nodes, bulk) + injections
-    run(name, lines, start(band) + measuring)
+    lines = quiet(circuit) + [OPTIONS] + settle.nodeset_lines(nodes) + settle.hold_lines(nodes, held) + injections
+    log = run(name, lines, start(band) + measuring, "probe", transient_op=True)
+    checked_point(name, log, nodes)
 
     _, solved = measure.read_wrdata(folder() / f"{name}_bulk_op.txt")
     solved = {key[2:-1]: float(values[0]) for key, values in solved.items()}
     node, error = settle.largest_shift(nodes, solved, bulk)
+    slowest, tau = slowest_node(name, band, bulk, record)
+    return node, error, slowest, tau
+
+
+def slowest_node(name, band, bulk, record):
+    """The bulk node of the longest time constant, from the probe's admittance files or the record."""
     taus = {}
     for index, key in enumerate(bulk):
         f, data = measure.read_wrdata(folder() / f"{name}_z{index}.txt", complex_data=True)
-        taus[key] = settle.time_constant(f[0], data[f"v({key})"][0])
-    slowest, tau = measure.worst(taus)
-    return node, error, slowest, tau
+        try:
+            taus[key] = settle.time_constant(f[0], data[f"v({key})"][0])
+        except settle.NegativeCapacitance as reason:
+            taus[key] = tau_from_drift(record, key, band, reason)
+    return measure.worst(taus)
+
+
+def tau_from_drift(record, node, band, reason):
+    """Time constant of a bulk node from its settling record, where its admittance gives none.
+
+    Inside a feedback loop the admittance at TAU_HZ can read a negative
+    capacitance, while the node still settles in the record.
+    """
+    t, data = measure.read_wrdata(record)
+    values = data[f"v({node})"]
+    tau = settle.drift_time_constant(t, values, TIME_CONSTANTS)
+    if settle.flat_tail(t, values):
+        print(f"{node}, {band} range: {reason}; time constant from the drift of {record.name}, "
+              f"settled flat within {settle.FLAT_V * 1e6:g} uV over its last half, taken as {tau:.3g} s")
+    else:
+        print(f"{node}, {band} range: {reason}; time constant from the drift of {record.name}: {tau:.3g} s")
+    return tau
+
+
+def cell_lines(circuit):
+    """The circuit with the project's own cell files that it includes, for finding the MI-OTAs."""
+    lines = list(circuit)
+    for line in circuit:
+        match = re.match(r"^\.include\s+(\S+)", line, re.I)
+        if match and Path(match.group(1)).parent == ROOT / "cells":
+            lines += Path(match.group(1)).read_text().splitlines()
+    return lines
+
+
+def largest_pair(circuit, nodes):
+    """The stack pair with the largest settled voltage, and that voltage."""
+    voltages = stacks.pair_voltages(nodes, stacks.instances(cell_lines(circuit)))
+    name, _ = measure.worst({key: abs(value) for key, value in voltages.items()})
+    return name, voltages[name]
 
 
 def transient(control):
@@ -246,11 +351,22 @@ def settle_band(stem, band, circuit, control):
     limit = TRANSIENT_SETTLING_S if transient(control) else float("inf")
     settled_for = 0.0
     length = FIRST_SETTLING_S
+    # An AC deck's analyses run in every probe, so that the probe that finds
+    # the state settled has made them; a run that settles further overwrites them.
+    analyses = None if transient(control) else control
     for index in range(1, EXTENSIONS + 2):
-        state, drift = settling(stem, band, circuit, state, length, index)
+        state, drift, record = settling(stem, band, circuit, state, length, index)
         settled_for += length
         nodes = settle.read_nodes(state)
-        node, error, slowest, tau = final(f"{stem}_{band}_probe{index}", band, circuit, None, nodes)
+        if analyses is None and flat_record(record):
+            # A transient deck needs only the time constants, and the record
+            # bounds every node's by its length over five where none moves
+            # more than FLAT_V in its last half; the probe is left out.
+            node, error, slowest, tau = None, None, "every node", length / TIME_CONSTANTS
+            print(f"{band} range: every bulk and stack node of {record.name} stays within "
+                  f"{settle.FLAT_V * 1e3:g} mV over its last half; settled without a probe")
+            break
+        node, error, slowest, tau = final(f"{stem}_{band}_probe{index}", band, circuit, analyses, nodes, record)
         if settled_for >= TIME_CONSTANTS * tau and drift <= MAX_DRIFT_V:
             break
         length = min(TIME_CONSTANTS * tau, limit - settled_for)
@@ -258,22 +374,25 @@ def settle_band(stem, band, circuit, control):
             break
     if transient(control):
         # a transient deck starts from the settled state itself, with its signals on
-        run(f"{stem}_{band}", constant(circuit) + [f".include {state}"], start(band) + control)
-    else:
-        node, error, slowest, tau = final(f"{stem}_{band}", band, circuit, control, nodes)
+        run(f"{stem}_{band}", constant(circuit) + [f".include {state}"], start(band) + control,
+            f"the deck's transient after {settled_for:.3g} s of settling")
     print(f"settle_{band}_s = {settled_for:.6g}")
     print(f"tau_{band}_s = {tau:.6g}")
     print(f"settle_over_tau_{band} = {settled_for / tau:.6g}")
     print(f"bulk_drift_{band}_mv = {drift * 1e3:.6g}")
-    print(f"bulk_error_{band}_mv = {error * 1e3:.6g}")
-    print(f"slowest bulk node, {band} range: {slowest}; largest error: {node}")
+    if error is not None:
+        print(f"bulk_error_{band}_mv = {error * 1e3:.6g}")
+    print(f"slowest bulk node, {band} range: {slowest}" + (f"; largest error: {node}" if node else ""))
+    pair, volts = largest_pair(circuit, nodes)
+    print(f"stack_pair_{band}_mv = {volts * 1e3:.6g}")
+    print(f"largest settled pair voltage, {band} range: {pair}")
     if transient(control):
         if settled_for < TIME_CONSTANTS * tau or drift > MAX_DRIFT_V:
             print(f"{band} range: the record starts after {settled_for:g} s of settling, "
                   f"{settled_for / tau:.3g} time constants of {slowest}, with the bulk nodes "
                   f"drifting {drift * 1e3:.3g} mV over the last fifth (a transient deck settles "
                   f"for at most {TRANSIENT_SETTLING_S:g} s)")
-        return
+        return state
     if settled_for < TIME_CONSTANTS * tau:
         raise RuntimeError(f"{band} range: {settled_for:g} s of settling is under {TIME_CONSTANTS:g} "
                            f"time constants of {slowest} ({tau:.3g} s)")
@@ -281,9 +400,12 @@ def settle_band(stem, band, circuit, control):
         raise RuntimeError(f"{band} range: the bulk nodes still drift {drift * 1e3:.3g} mV")
     if abs(error) > MAX_ERROR_V:
         raise RuntimeError(f"{band} range: {node} solved {error * 1e3:.3g} mV from its settled value")
+    return state
 
 
 def main():
+    # the command log must show a stalled run where it stands
+    sys.stdout.reconfigure(line_buffering=True)
     if len(sys.argv) not in (2, 3):
         raise SystemExit(__doc__)
     deck = ROOT / sys.argv[1]

@@ -58,11 +58,11 @@ save v(lp) v(bp) v(vcm) v(vi6) v(vi) v(hp3) v(hp) v(bs4) v(bs) v(ap5) v(ap) v(hp
 wrdata stability_{$band}_op.txt v(lp) v(hp) v(bp) v(bs) v(ap) v(vcm)
 foreach k 6 3 4 5 2
   alter vz$k acmag=1
-  ac dec 10 1m 10meg
+  ac dec 10 10m 1meg
   wrdata stability_{$band}_{$k}_v.txt v(vi6) v(vi) v(hp3) v(hp) v(bs4) v(bs) v(ap5) v(ap) v(hp2)
   alter vz$k acmag=0
   alter iz$k acmag=1
-  ac dec 10 1m 10meg
+  ac dec 10 10m 1meg
   wrdata stability_{$band}_{$k}_i.txt i(vz6) i(vz3) i(vz4) i(vz5) i(vz2)
   alter iz$k acmag=0
 end
