@@ -991,3 +991,239 @@ repeated point is not yet accepted.
 The nominal figures did not move: at tt f0 99.21 Hz and 995.7 Hz, Q 0.671
 and 0.701, match error 7.59 %, supply rejection 9.3 dB and 11.4 dB, and at
 fast the same figures as in the CI run of 12fd663 within their last digit.
+
+42. Sizing the compensated divider
+==================================
+
+The pseudo-resistors became stacks of three back-to-back pairs in series
+(plan, section 9), sized with the divider testbench, whose weight cell gives
+each input's DC weight (0.1 mHz) over its in-band weight (10 kHz). The runs
+below are single runs of 2026-12-25 on the schematic; the ratio is that of
+in1p, low range over high range, and every other input lay within 0.01 of
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Stack device
+     - slow
+     - tt
+     - fast
+     - bulk time constant, slow / tt / fast
+   * - 2.2/1.2 um, wells at VDD
+     - 0.994 / 0.876
+     - 0.909 / 0.855
+     - 0.774 / 0.716
+     - 1.54 s / 50 ms / 1.08 ms
+   * - 4.4/1.2 um, wells at VDD
+     - 0.942 / 0.942
+     - 0.936 / 0.906
+     - 0.787 / 0.755
+     - 0.75 s / 29 ms / 0.63 ms
+   * - 4.4/0.5 um, wells at VDD
+     - 1.031 / 0.989
+     - 1.012 / 0.989
+     - 0.963 / 0.935
+     - 0.44 s / 15 ms / 0.34 ms
+   * - 1.5/1.8 um, each pair in a well of its own
+     - 1.102 / 1.078
+     - 1.092 / 1.070
+     - 1.083 / 1.045
+     - 0.43 s / 15 ms / 0.38 ms
+
+Doubling the width at 1.2 um barely moved the fast corner, because the
+stack's own gate-edge junctions leak from its VDD well into every node of
+the stack. A stack alone (kit models, three pairs of 4.4/0.5 um, both ends
+at VDD/2, single ngspice runs) passes 418 pS, 11.5 pS and 0.43 pS at fast,
+tt and slow, and takes 15.7 pA, 0.18 pA and 5.6 fA from its well into each
+end. The leakage grows with the width and not with the length, so the
+current over the conductance, about 38 mV, 16 mV and 13 mV of common shift
+on every bulk node, falls with the length alone.
+
+The wells at VDD failed on distortion. With the 4.4/0.5 um stacks the
+distortion testbench read 3.86 % and 0.52 % THD at tt and 5.82 % and
+5.96 % at fast (low and high range, schematic), against 0.49 % at tt for
+the single pair. Each device's conductance follows its source-to-well
+voltage, so where the path is resistive the stack carries a second-order
+term. With each pair in an n-well tied to its common drain (r1p_1, r1p_3,
+r1p_5 and so on) the body effect and the leakage into the stack are gone,
+the device is stronger by the missing back bias, and 1.5/1.8 um gives
+the weights of the last row with 2.7 um2 a device (1.4 % of stack
+conductance, 1 sigma, at fast). THD then reads 0.23 % and 0.14 % at tt and
+1.27 % and 0.13 % at fast; the fast low range carries the follower's 66 mV
+offset of D6 (divider testbench, offset_low_mv).
+
+One OTA's supply rejection was read for the well choice (ota testbench at
+tt, schematic): wells at VDD 8.1 dB and 28.8 dB (low and high range), wells
+at VCM on a scratch copy with a fourteenth port 8.0 dB and 28.8 dB, and
+wells of their own 8.5 dB and 29.2 dB. The wells do not set the OTA's
+rejection, which the copies of D6 do, so the wells of their own were kept
+for their linearity.
+
+The follower's static gain error at tt read +2.88 % (4.4/1.2 um, VDD
+wells), +2.21 % (4.4/0.5 um, VDD wells) and -0.79 % (1.5/1.8 um, wells of
+their own); the last reads -12.8 % at slow and -30.1 % at fast (follower_dc
+testbench, schematic). These are the three recorded attempts of this design
+on follower_static_gain. At slow and fast the error is the OTA's own gain
+(gm of 1.5 nS at fast in the low range, D6), which the divider cannot mend.
+
+The wells of the 36 pairs have no diode to the substrate in any simulation,
+because Magic extracts none and the wells have no port. A drawn pair-well
+is 5.28 um by 2.68 um (15.9 um of perimeter), which at fast leaks about
+0.16 pA to the substrate (10 fA per um of perimeter). Half of each stack's
+0.48 pA is drawn from its bulk node, which three stacks of about 440 pS
+each (a stack of the same W/L alone at fast) turn into a shift of about
+-0.5 mV, alike on wp and wn. This estimate is not simulated.
+
+43. Operating point of the probes with the stacks
+=================================================
+
+With the pairs in wells of their own, Newton found no operating point in
+the follower_dc testbench's probe at tt at a vntol of 100 uV, from the
+settled state with every bulk and inner stack node held, at 1000 or 5000
+iterations; ngspice's transient fallback then put vi 23.5 mV from its
+settled value. At a vntol of 1 mV Newton converged with every node within
+0.7 mV of the settled state (single ngspice runs of the probe deck,
+schematic), so the probes now run at 1 mV. A transient fallback is accepted only where every
+node of the solved point lies within 1 mV of the settled state; in the
+divider testbench at slow in the high range one fell 44 mV off on vi at a
+vntol of 100 uV and was rejected (schematic). The settling runs also record the drift
+of the inner stack nodes, because the probes hold them, and print the
+largest. At slow the supply testbench's inner nodes wandered by 2 mV to
+3 mV from one settling run to the next over 11 s (gm4's r2n_1, a relative
+tolerance of 1e-3, extracted, single run of 2026-12-25), while its bulk nodes had settled, so the testbenches
+judge the bulk nodes' drift alone.
+
+44. Testbench time with the compensated divider
+===============================================
+
+The bulk time constants fell to 0.43 s at slow, 15 ms at tt and 0.4 ms at
+fast (note 42), so every settled testbench now settles in its first 0.5 s
+run or one extension, and the run time goes into the probes and the
+records. A response run at tt on the extracted cell took 313 s, of which
+132 s were the low range's record and 94 s the high range's, and 20 s to
+30 s each probe. Four changes took time out without moving a figure by
+more than its scatter (single runs, 2026-12-25, schematic unless named):
+
+- The low range's record starts 0.1 s before its 0.5 s base period, not
+  0.35 s, because the compensated divider leaves the bulk nodes no drift to
+  wait for. At tt f0, Q and the match error read 101.96 Hz, 0.6877 and
+  6.50 % against 101.97 Hz, 0.6886 and 6.49 %, and at slow 106.5 Hz, 0.6884
+  and 9.47 % against 106.49 Hz, 0.6874 and 9.47 %.
+- The low range's record steps at 100 us instead of 50 us (ten steps a
+  period of its highest tone). Together with the shorter lead-in, at tt
+  f0, Q and the match error read 101.75 Hz, 0.6918 and 6.65 %, and at slow
+  106.5 Hz, 0.6905 and 9.47 %. The record took 27 s instead of 97 s at tt.
+  A relative tolerance of 1e-3 in the record saved 14 s and was not kept.
+- An AC testbench makes its own analyses in the probe that finds the state
+  settled, instead of in one more run with the same probe. The supply
+  testbench at tt took 80 s instead of 136 s with the same figures
+  (24.42 dB and 24.76 dB).
+- The dynamic_range testbench's transients start from the state that its
+  noise run settled, and run four periods of 10 Hz instead of eight from
+  power-up. At tt (extracted) it took 252 s instead of 551 s and read
+  35.0 dB against 35.1 dB.
+- The high range's record also steps at ten steps a period of its highest
+  tone (10 us). At tt (extracted) f0 and Q read 1013.6 Hz and 0.6976
+  against 1014.7 Hz and 0.6979.
+- A transient testbench (the response record) needs from its probe only
+  the time constants. Where every bulk and inner stack node of the
+  settling record stays within 0.5 mV over its last half, the record
+  bounds each node's time constant by its length over five and the probe
+  is left out; this holds at tt and fast, and at slow the probe still
+  runs. With a first settling run of 0.25 s instead of 0.5 s the
+  response testbench at tt (extracted) read f0 ratio 10.36 and Q 0.7029,
+  against 10.37 and 0.7038.
+- The stability testbench sweeps from 10 mHz to 1 MHz instead of 1 mHz to
+  10 MHz; the highest unity-gain frequency is 50 f0, and at tt the margins
+  read 85.6 and 64.0 degrees as before.
+
+The first version of the dynamic_range transients from the settled state
+stopped at once with 'timestep too small' in the kit's well diode, because
+they took the fixture with its VCM and supply ramps from zero while the
+settled state had both at full value; they now take the fixture without
+its ramps, as the settling runs do.
+
+Two cuts were tried and taken back. The distortion testbench at 100 us and
+10 us steps stopped in the kit's well diode during its power-up ramp at
+tt, and the dynamic_range transients at 100 us read 0.31 % THD at 80 mVpk
+where 50 us read 0.24 %.
+
+Inside a feedback loop the probe's admittance reads a negative
+capacitance on most of the filter's bulk nodes, so their time constant
+comes from the settling record. Those records carry 7.5 uV (tt) to 270 uV
+(slow) of simulator noise, peak to peak, from the settling runs' relative
+tolerance of 1e-3, so a record whose last half stays within 0.5 mV, half
+the drift that the testbenches accept, counts as settled and gives the
+record's length over five as its time constant. This bound is printed as
+the slowest node's time constant where it is the largest (0.1 s after a
+first run of 0.5 s).
+
+45. The HP summer's return ratio at DC
+======================================
+
+With the compensated divider the stability testbench stopped at tt: gm3's
+return ratio started at 180 degrees with a magnitude of 4970 at 1 mHz,
+which the phase-margin reader refuses as positive feedback. An AC run of
+the probe deck with gm3's output driven (schematic, tt, low range) showed
+why. LP reaches gm3's bulk node wn3 through its pseudo-resistor stack and
+wn3 reaches BP through another, so at DC BP follows LP through gm3's own
+bulk node (BP moved -0.21 mV for -12.5 mV at LP). Through gm1 that is a
+positive loop of more than unity gain, so the network without gm3 is
+unstable at DC and gm3's return ratio starts at 180 degrees while the
+filter, which gm3 closes, is stable. The settled transients of every
+corner show that stability, and the response testbench matches the ideal
+biquad. The reader now takes gm3's margin at its crossing without the DC
+sign check; the follower, the other summers and the filter loop keep it.
+At tt the summers' least margin is 85.6 degrees and the filter loop's
+64.1 degrees, and at slow 85.8 and 64.2 degrees (schematic).
+
+46. Repairs of the settled testbenches
+======================================
+
+Four repairs of the testbenches' own code came with the compensated
+divider, each with unit tests on known answers and garbled inputs.
+
+- A wrdata table whose last row repeats the time of the row before (the
+  supply sample of design note 41) is read as one point, the last row
+  kept; a repeat anywhere else is still refused.
+- Where a bulk node's admittance reads a negative capacitance inside a
+  feedback loop, its time constant comes from the settling record: an
+  exponential fitted to the record's last half, or the record's length
+  over five where that half stays within 0.5 mV (design note 44).
+- Every command testbench writes its output line by line, names each
+  ngspice run before it starts, and streams ngspice's output into the
+  run's log as it comes, so that a stalled run shows where it stands.
+- The biquad fit starts from a grid of f0 over the record's span (48
+  points a decade) and of Q from 0.2 to 5, refines its four lowest local
+  minima by least squares and keeps the best; where no refinement
+  converges it keeps the lowest grid point; on the schematic at fast the
+  low range's record had given no match error for that reason (single
+  run of 2026-12-25). On a generated record
+  with two minima within 0.2 % of each other (tests/cases), the former fit
+  landed at 7.4 Hz (509 %) and the new one at 236.1 Hz (591.3 %), and the
+  new one gave the same figure within 0.1 % under eight settings of
+  OPENBLAS_CORETYPE, OPENBLAS_NUM_THREADS and OMP_NUM_THREADS. The split of
+  41.1 % and 99.5 % read from one CI record was not reproduced on this
+  machine, where the former fit gave one figure in every setting, so the
+  test shows that the new fit does not vary, not that the former one did.
+
+The clean-clone CI run of commit 39288a4 (2026-12-25) took 38 minutes on 8
+cores and summed 266 CPU minutes of testbench time, against 570 in the CI
+run of acbd6f4 and the 200 minutes that CI is budgeted. The response
+testbench took 132 of them over 34 runs, the supply testbench 43 over 13,
+the distortion testbench 41 over 13, stability 26 and dynamic_range 19. A
+few mismatch samples set the tail: in response sample 9 and supply sample
+9 Newton's operating point in one probe needed gmin stepping on every one
+of its analyses, 547 s and 261 s. Run alone, a response run at tt takes
+about 170 s; eight at once take about 235 s each. The budget is missed.
+Cuts that change what a testbench measures were tried and not kept: a
+tone base of 4 Hz shortens the records by 40 % but puts no tone at f0/10,
+where the match window starts.
+
+With the first settling run at 0.25 s the follower_dc testbench at slow
+read a static gain error of -5.69 % in that CI run, where a sign-off run of
+the same cell with 0.5 s read -1.90 %. The bulk nodes pass the settling
+checks in both, so the follower's static state at slow is not settled to
+the row's 2 % by the testbench's criteria, and the figure stays open.

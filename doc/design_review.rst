@@ -466,3 +466,271 @@ stopped in the well diode at the end of the supply ramp. LP sits -6.0 mV
 from VCM on average with 103 mV sigma in the low range (3 sigma 309 mV
 against 100 mV), and 17 of 29 samples pass 1 % THD at 100 mVpp. Design
 note 29 gives the table.
+
+6. Compensated input divider
+============================
+
+6.1 The change
+--------------
+
+The pair's gate-edge junctions hold most of each bulk node's conductance at
+every corner (design note 33), so below the divider corner each bulk node
+followed the pair's own source, mid and drain nodes more than its inputs.
+The divider is made compensated instead of high-pass. Each input's weight on
+its bulk node is G_MR/(3 G_MR + G_j) at DC and CB/(3 CB + Cp) in band, and
+the pseudo-resistors are made strong enough that the two are equal, with
+G_j the pair's junctions read in circuit. The 0.1 Hz divider corner is given
+up as out of reach (D1); the row is still run and printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Part
+     - Before
+     - After
+   * - Pseudo-resistor of each of the six inputs
+     - one back-to-back pair of cut-off lv PMOS, 0.15/10 um, wells at VDD
+     - a stack of three back-to-back pairs in series (XMRkSj, j = 1 to 6,
+       inner nodes rkS_1 to rkS_5), gates on the outer ends of each pair;
+       reviewed as 2.2/1.2 um devices with their wells at VDD, built as
+       1.5/1.8 um devices with each pair in an n-well of its own tied to
+       its common drain (section 6.2, V1, V2 and V4)
+   * - Divider testbench
+     - corner and bulk shift of the follower
+     - adds a second cell on the bank's ib1, wired as the integrator gm1
+       with its output into 10 MOhm to VCM, whose six inputs are driven
+       one at a time through 10 kOhm; each input's DC weight (0.1 mHz) and
+       in-band weight (10 kHz) on its bulk node and their ratio are printed
+   * - Rows of the project's own
+     - none on the weights
+     - divider_weight: every input's DC over in-band weight within 0.85 to
+       1.15 at every corner in both ranges
+   * - Settled testbenches
+     - the probe holds the bulk nodes at their settled voltages
+     - the probe also holds the stacks' inner nodes; time constants are
+       read on the bulk nodes alone; the largest settled voltage across one
+       pair of any stack is printed (at most UT)
+
+The expected results are bulk time constants of seconds at slow and tens
+of milliseconds at tt, a follower static gain within 2 %, and a filter
+whose DC no longer follows the pair's junctions, at slow and fast as at
+tt. The NMOS copies' headroom (D6) is a separate change.
+
+6.2 Review of the change
+------------------------
+
+The change of section 6.1 was given, with the specification and the
+netlists before and after, to one reviewer with no part in it, who worked
+by reading and by short ngspice runs of single kit devices and of a model
+of one bulk node (schematic, outside the project's testbenches). Its
+distortion figures came from a follower closed by an ideal high-gain source
+in that model, which is no part of the product. Each finding was then
+checked with the project's testbenches (design note 42). The table lists
+the findings, with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - W1
+     - With the wells at VDD each stack device's conductance follows its
+       source-to-well voltage (525, 679 and 884 pS at VCM -50 mV, 0 and
+       +50 mV at fast), so where the path is resistive the follower reads
+       9 % to 10 % THD in the reviewer's model.
+     - high
+     - Confirmed: the distortion testbench read 3.86 % (tt) and 5.82 % and
+       5.96 % (fast) with 4.4/0.5 um stacks at VDD (schematic). Each pair now sits in
+       its own n-well tied to its common drain; THD 0.23 % and 0.14 % at tt,
+       1.27 % and 0.13 % at fast (schematic), 0.33 % and 0.15 % at tt and
+       1.22 % and 0.13 % at fast (extracted, CI run of 39288a4). The fast low range carries
+       the follower offset of D6.
+     - distortion testbench, rows thd_low and thd_high
+   * - W2
+     - The stacks' own junctions leak to the VDD well, which the weight
+       formula leaves out; 2.2/1.2 um gives 0.781 at fast, and no length
+       meets 0.85 to 1.15 at every corner with room for mismatch.
+     - high
+     - Confirmed at 2.2/1.2 um (0.774 and 0.716 at fast, schematic). With
+       the wells of their own there is no leakage path to VDD; 1.5/1.8 um
+       gives 1.045 to 1.103 at every corner on the schematic and 1.080 to
+       1.129 extracted (CI run of 39288a4). The fourth stack to VCM that the
+       reviewer proposed was not needed.
+     - divider testbench, row divider_weight
+   * - W3
+     - The drawn cell still has the old pairs, so LVS fails and the
+       extracted netlist simulates the old divider.
+     - high
+     - The stacks are drawn in layout/mi_ota.tcl with every inner node
+       labelled, and each pair in its own well.
+     - signoff/mi_ota.toml (DRC, LVS, well-strap fault)
+   * - W4
+     - The VDD wells push about 23 pA into each bulk node at fast, a common
+       shift of +43 mV, couple VDD onto the bulk nodes and share the stack
+       voltage unevenly (28.0, 13.0 and 1.8 mV at fast).
+     - medium
+     - Confirmed by a stack alone (15.7 pA into each end at fast, kit
+       models, design note 42). Removed with the wells of their own. One
+       OTA's rejection at tt read 8.1, 8.0 and 8.5 dB (low range, schematic)
+       for wells at VDD, at VCM and of their own, so the wells do not set
+       it (D10).
+     - stack_pair figures of every settled testbench; ota testbench
+   * - W5
+     - The 1 GOhm hold is 640 times an inner node's conductance at slow,
+       so a wrong settled state on an inner node would be hidden; the
+       largest pair voltage is not printed.
+     - medium
+     - The settling runs now print the drift of the inner nodes beside
+       the bulk nodes', which alone are judged (design note 43). A
+       transient operating point is accepted only within 1 mV of the
+       settled state on every node. Every settled testbench prints
+       stack_pair_low_mv and stack_pair_high_mv with the pair that has it.
+       The hold currents are not printed.
+     - settled testbenches; tests/test_stacks.py
+   * - W6
+     - The divider_weight row is not in the change, and weight_ratio is
+       printed once an input, so only the last would count.
+     - medium
+     - The row is in signoff/smiquad.toml. The sign-off judges every value
+       printed under one name (12 values a corner).
+     - divider testbench, row divider_weight
+   * - W7
+     - The weight testbench is small-signal at VCM, and 0.85 to 1.15 still
+       allows a 15 % weight step inside the low range at fast.
+     - low
+     - No change: the large-signal path is covered by the distortion
+       testbench at 100 mVpp and the follower_dc testbench at +-50 mV.
+     - rows thd_low, thd_high, follower_static_gain
+
+The reviewer found sound: the stack's mismatch (1.6 % a stack at fast for
+2.2/1.2 um), the added bulk-node capacitance, the testbench's weight
+frequencies and its 10 MOhm load, and the settling cost.
+
+6.3 Coverage of the corner runs' review
+---------------------------------------
+
+The review of the corner runs found D1 to D11. The table gives, for each,
+what was done and the test or run that covers it. Figures are from the
+clean-clone CI run of commit 39288a4 (2026-12-25), extracted MI-OTA in every
+instance, unless the line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Done
+     - Test or run
+   * - D1
+     - The 0.1 Hz divider corner is locked out of reach and still run. The
+       compensated divider places the corner on purpose (0.37 Hz, 10.7 Hz
+       and 428 Hz at slow, tt and fast).
+     - divider testbench, row divider_corner (pending, with a 'tool:' reason
+       because the sign-off reads the lock's attempts as file names)
+   * - D2
+     - Compensated divider: stacks of three back-to-back pairs, each pair in
+       its own well, sized in circuit (design note 42).
+     - divider testbench, row divider_weight: 1.080 to 1.129 over 36 inputs and
+       corners (met)
+   * - D3
+     - Three pairs in series, each pair's well on its common drain, which
+       also removes the body effect that the review of section 6.2 found.
+     - distortion testbench: thd_low and thd_high; 1.22 % and 0.13 % at fast, where the
+       low range carries the offset of D6
+   * - D4
+     - The stacks triple the range an OTA can cancel; every settled
+       testbench prints the largest settled pair voltage.
+     - follower_static_gain -1.70 % (tt), -5.69 % (slow),
+       -29.8 % (fast, D6); stack_pair figures; offset run
+       (section 6.4); lp_offset_mismatch and thd_mismatch stay pending
+   * - D5
+     - 1.5/1.8 um a device, 2.7 um2, about 1.4 % of stack conductance
+       (1 sigma) at fast.
+     - fast-corner mismatch record of the response testbench (section 6.4)
+   * - D6
+     - Left to the next revision of the NMOS stack.
+     - ota testbench prints the least drain-source margin (XM6 -26 mV at tt in the low
+       range, unchanged); rows
+       ota_gm_ratio, f0_low, q_low and thd_low at fast stay pending
+   * - D7
+     - Sized from the weight cell of the divider testbench, in circuit, at
+       every corner, not from single devices.
+     - row divider_weight
+   * - D8
+     - Short bulk time constants, shorter records and one probe less a
+       settled AC testbench (design note 44).
+     - scripts/bench_times.py at the end of CI: 266 CPU minutes against 200,
+       missed (design note 44)
+   * - D9
+     - Time constants from the settling record where the admittance fails,
+       a record ending on a repeated point accepted, logs written as they
+       run, a biquad fit that starts from a grid search.
+     - tests/test_settle.py, tests/test_benches.py, tests/test_wrdata.py,
+       tests/test_response.py (eight BLAS settings); every row gives a value
+       at slow, except the mismatch sample 7 of lp_offset_mismatch and
+       thd_mismatch, whose distortion testbench starts from power-up and
+       stops in the kit's well diode
+   * - D10
+     - The pseudo-resistors' wells were chosen from one OTA's rejection (8.1,
+       8.0 and 8.5 dB at tt for VDD, VCM and wells of their own, design
+       note 42). The breakdown by path is left to the next revision with D6.
+     - ota testbench psr_ota figures; psr_low and psr_high stay pending
+   * - D11
+     - The compensated divider brings the DC weight to the in-band weight,
+       so no mismatch sample rails: every sample gives a ratio.
+     - f0_ratio_mismatch: 30 of 30 samples give a figure,
+       10.13 to 10.84, 3 sigma bounds 9.91 to 10.90 (missed on the high
+       side); 6 samples still above 20 % match error (B4)
+
+6.4 Records of the compensated divider
+--------------------------------------
+
+The two records below ran on 2026-12-25 outside CI, with the drawn MI-OTA's
+extracted netlist in every instance and the bias bank as its schematic.
+
+``make offset-run`` (30 mismatch seeds at slow with VCM at 0.325 V, the
+distortion testbench) gave figures for 29 samples. Sample 24 stopped in
+the kit's well diode during the supply ramp, as one sample did on the
+earlier cell. The table compares the two cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure, slow, VCM 0.325 V
+     - Cell before the change (section 5.2)
+     - Compensated divider
+   * - LP DC from VCM, low range, mean and sigma
+     - -6.0 mV, 103 mV
+     - -13.4 mV, 91.4 mV
+   * - LP DC, 3 sigma
+     - 309 mV
+     - 274 mV, against 100 mV
+   * - AP DC from VCM, low range, sigma
+     - not given
+     - 110 mV
+   * - THD at 100 mVpp under 1 %, low range
+     - 17 of 29 samples
+     - 19 of 29 samples (worst 16.9 %)
+   * - THD under 1 % in both ranges
+     - not given
+     - 9 of 29 samples
+
+The offset is set by the current mirrors (B4), which this change leaves
+alone, so the LP offset and THD rows under mismatch stay open.
+
+``make fast-mismatch`` (10 mismatch seeds of the response testbench at
+fast) gave figures for every sample. In the high range f0 reads 893 Hz to
+1105 Hz (mean 963 Hz, sigma 59 Hz, 6.2 %), and the OTAs' offsets put 11 mV
+to 68 mV across the most loaded stack pair, so the record does not
+separate the stacks' own conductance spread from the offsets. In
+the low range f0 reads 117 Hz to 316 Hz and the match error 42 % to 119 %,
+as the nominal fast corner does (186.5 Hz): the OTAs' own gain of about 5
+there (D6) sets those figures, and the stacks carry 60 mV to 103 mV a
+pair. The record therefore does not yet show the stacks' spread in the low
+range at fast; it is to be repeated after the NMOS stack of D6 is mended.

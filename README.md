@@ -10,8 +10,9 @@ chip.
 
 Every transconductor is one three-input bulk-driven OTA cell (MI-OTA). Each
 input reaches the bulk of a weak-inversion PMOS pair through an equal
-cap_cmim divider with a back-to-back pseudo-resistor, so one cell adds and
-subtracts three voltages with no resistor and no extra current ("A Novel
+cap_cmim divider, compensated by a stack of back-to-back pseudo-resistors
+so that it passes DC with the same weight as the signal, so one cell adds
+and subtracts three voltages with no resistor and no extra current ("A Novel
 Low-Power Mixed-Mode Universal Filter Design Using Multiple-Input Operational
 Transconductance Amplifiers", Technologies 2026, section 2.1).
 
@@ -28,74 +29,76 @@ Transconductance Amplifiers", Technologies 2026, section 2.1).
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit cabb79c on
-2026-12-25 (`.ci/run`, which runs `signoff run signoff/smiquad.toml`), with
-the drawn MI-OTA's extracted netlist in every instance and the bias bank as
-its schematic ("extracted" below), gmin at 1e-17 S (design note 32) and the
-settling runs at a relative tolerance of 1e-3 (design note 37).
-"No value" means the run gave none; the reason is on the pending list. The
-corners are tt (0.65 V, 27 °C), slow (ss, 0.6 V, 0 °C) and fast (ff, 0.7 V,
-70 °C).
+The figures below come from the clean-clone CI run of commit 39288a4 on
+2026-12-25 (`.ci/run`, which runs `signoff run` on both configurations),
+with the drawn MI-OTA's extracted netlist in every instance and the bias
+bank as its schematic ("extracted" below). "No value" means the run gave
+none; the reason is on the pending list. The corners are tt (0.65 V,
+27 °C), slow (ss, 0.6 V, 0 °C) and fast (ff, 0.7 V, 70 °C).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| f0, low range | 65 Hz to 135 Hz | 99.2 Hz | no value | 269 Hz (missed) |
-| f0, high range | 650 Hz to 1350 Hz | 996 Hz | no value | 963 Hz |
-| f0 ratio | 9.5 to 10.5 | 10.04 | no value | 3.58 (missed) |
-| f0 ratio, 30 mismatch samples, 3 sigma | 9.2 to 10.8 | 25 samples from 2.02 to 28.6, 5 with no value (missed) | | |
-| Q, low range | 0.601 to 0.813 | 0.671 | no value | 0.710 |
-| Q, high range | 0.601 to 0.813 | 0.701 | no value | 0.686 |
-| Five responses against one ideal biquad, typical | 10 % at most | 7.6 % (met) | | |
-| Five responses, every corner | 15 % at most | 7.6 % | no value | 99.5 % (missed) |
-| Divider corner | 0.1 Hz at most | 0.43 Hz (missed) | 0.025 Hz | 39.3 Hz (missed) |
-| THD at 100 mVpp, low range | 1 % at most | 0.49 % | 0.18 % | 17.9 % (missed) |
-| THD at 100 mVpp, high range | 1 % at most | 0.14 % | 0.29 % | 0.28 % (met) |
-| PSR, low range | 30 dB at least | 9.3 dB (missed) | no value | -1.0 dB (missed) |
-| PSR, high range | 30 dB at least | 11.4 dB (missed) | no value | 8.1 dB (missed) |
-| PSR, 10 mismatch samples each | 30 dB at least | 8 samples, -7.6 to 36.1 dB and -8.8 to 30.2 dB, 2 with no value (missed) | | |
-| Dynamic range, low range | 40 dB at least | 35.6 dB (missed) | no value | no value |
+| f0, low range | 65 Hz to 135 Hz | 97.8 Hz | 103.0 Hz | 186.5 Hz (missed) |
+| f0, high range | 650 Hz to 1350 Hz | 1014 Hz | 983 Hz | 946 Hz (met) |
+| f0 ratio | 9.5 to 10.5 | 10.36 | 9.54 | 5.07 (missed) |
+| f0 ratio, 30 mismatch samples, 3 sigma | 9.2 to 10.8 | 30 samples from 10.13 to 10.84, 3 sigma 9.91 to 10.90 (missed) | | |
+| Q, low range | 0.601 to 0.813 | 0.703 | 0.691 | 0.543 (missed) |
+| Q, high range | 0.601 to 0.813 | 0.698 | 0.701 | 0.715 (met) |
+| Five responses against one ideal biquad, typical | 10 % at most | 7.47 % (met) | | |
+| Five responses, every corner | 15 % at most | 7.47 % | 11.47 % | 115.9 % (missed) |
+| Divider corner (out of reach, locked) | 0.1 Hz at most | 10.7 Hz | 0.37 Hz | 428 Hz |
+| THD at 100 mVpp, low range | 1 % at most | 0.33 % | 0.17 % | 1.22 % (missed) |
+| THD at 100 mVpp, high range | 1 % at most | 0.15 % | 0.30 % | 0.13 % (met) |
+| PSR, low range | 30 dB at least | 24.7 dB | 26.7 dB | -0.4 dB (missed) |
+| PSR, high range | 30 dB at least | 24.5 dB | -4.6 dB | 23.0 dB (missed) |
+| PSR, 10 mismatch samples each | 30 dB at least | 9.9 to 25.3 dB and 9.5 to 25.2 dB (missed) | | |
+| Dynamic range, low range | 40 dB at least | 35.0 dB | 35.1 dB | no value (missed) |
 | Quiescent power, low range | 500 nW at most | 448 nW (met) | | |
 | Quiescent power, high range | 5 µW at most | 4.25 µW (met) | | |
-| Follower and summer phase margin | 60° at least | 85.6° | no value | no value |
-| Filter loop phase margin | 45° at least | 64.0° | no value | no value |
+| Follower and summer phase margin | 60° at least | 85.6° | 85.8° | no value (missed) |
+| Filter loop phase margin | 45° at least | 64.0° | 64.0° | no value (missed) |
 | Model f0 against the transistor filter | 5 % at most | not built | | |
-| Follower static gain error at ±50 mV (own row) | ±2 % | +177.2 % (missed) | -42.1 % (missed) | -66.6 % (missed) |
-| One MI-OTA's gm at 10 Iset over Iset (own row) | 9.5 to 10.5 | 10.07 | 9.45 | 45.1 (missed) |
-| LP DC offset, 10 samples at slow, 3 sigma (own row) | ±100 mV | | 236 mV (missed) | |
-| THD under mismatch, 10 samples at slow (own row) | 1 % at most | | worst 14.0 % (missed) | |
-| Q at typical, low range (own row) | 0.601 to 0.813 | 0.671 (met) | | |
+| DC over in-band weight of every input (own row) | 0.85 to 1.15 | 1.10 to 1.13 | 1.10 to 1.13 | 1.08 to 1.12 (met) |
+| Follower static gain error at ±50 mV (own row) | ±2 % | -1.70 % | -5.69 % (missed) | -29.8 % (missed) |
+| One MI-OTA's gm at 10 Iset over Iset (own row) | 9.5 to 10.5 | 9.57 | 9.47 (missed) | 18.5 (missed) |
+| LP DC offset, 10 samples at slow, 3 sigma (own row) | ±100 mV | | sample 7 no value, 9 from -158 to +189 mV (missed) | |
+| THD under mismatch, 10 samples at slow (own row) | 1 % at most | | worst 16.3 % (missed) | |
+| Q at typical, low range (own row) | 0.601 to 0.813 | 0.703 (met) | | |
 
-At tt the filter does its job: the five responses in both ranges match one
-ideal biquad within 7.6 %, on 448 nW in the low range and 4.25 µW in the
-high range. At slow the filter works for the first second after power-up
-(THD 0.18 %) and then drifts over minutes away from VCM, and at fast it
-sits off VCM from the start. Both have one cause: the input pair's source,
-drain and degeneration junctions hold 70 % to 87 % of each bulk node's DC
-conductance, so the bulk nodes' DC follows the pair's own nodes more than
-the inputs (design note 33, with three recorded attempts on the
-pseudo-resistors). This, the mismatch offsets and the supply rejection are
-described in doc/design_notes.rst (notes 21 to 41) and
-doc/design_review.rst. One MI-OTA
-at tt (ota testbench, extracted, same CI run) has 8.55 nS at Iset and 86.1 nS at
-10 Iset, with 1.06 mVrms of input noise from 1 Hz to 200 Hz.
+The filter now meets its function rows (f0, ratio, Q, match, THD) at tt
+and slow in both ranges, and at fast in the high range. Each MI-OTA input's pseudo-resistor is a stack of three
+back-to-back lv PMOS pairs, each pair in an n-well of its own tied to its
+common drain, sized so that every input's weight on its bulk node is the
+same at DC as in band (1.08 to 1.13 of it at every corner). The bulk nodes
+therefore follow their inputs at every frequency and settle with time
+constants of 0.45 s at slow, 15 ms at tt and 0.4 ms at fast (divider
+testbench), where the single pseudo-resistor left them to the input pair's
+junctions (design notes 33 and 42). Every one of the 30 response mismatch
+samples and of the 10 + 10 supply samples now gives a figure. The fast
+corner's low range and most supply-rejection figures are set by the second
+fault of the corner runs, the NMOS copies leaving saturation (design
+review D6), which is the next revision of the cell. One MI-OTA at tt
+(ota testbench, extracted, same CI run) has 9.15 nS at Iset and 87.5 nS at
+10 Iset, with 1.11 mVrms of input noise from 1 Hz to 200 Hz.
 
-The drawn MI-OTA (layout/mi_ota.tcl, 164 µm by 93.6 µm) passes the kit's
+The drawn MI-OTA (layout/mi_ota.tcl, 166.9 µm by 92.2 µm) passes the kit's
 DRC and an LVS match in `signoff run signoff/mi_ota.toml`, whose row, the
 input follower's phase margin at every corner in both ranges, is met:
 
 ![MI-OTA layout](doc/mi_ota_layout.png)
 
-That CI run took 107 minutes on 8 cores (SIGNOFF PASS for mi_ota, SIGNOFF
-OPEN for smiquad, 165 tests passed), against CI's aim of 30 minutes. The
-30 mismatch samples of the response testbench set it: each settles its
-bulk nodes for about 20 s of simulated time in both ranges and takes 8 to
-26 minutes, and four ended at their 30-minute bound while settling (design
-notes 34 to 37 and 41). Extraction gives one device a finger, so each
-MI-OTA is 80 PSP devices, and a layout with fewer, wider fingers does not
-serve, because the kit model's current falls for lv PMOS fingers wider
-than about 15 µm (design note 38).
-`scripts/bench_times.py` prints each testbench's run time at the end of the
-sign-off.
+That CI run took 38 minutes on 8 cores (SIGNOFF PASS for mi_ota, SIGNOFF
+OPEN for smiquad, 248 tests passed), against 90 to 107 minutes before the
+compensated divider. Its testbenches summed 266 CPU minutes, which misses
+the budget of 200 (design note 44, and the pending list); a second
+clean-clone CI run, of c17fcc8 with the same circuits and testbenches, took
+36 minutes and summed 249.
+Extraction gives one device a finger, so each MI-OTA is 112 PSP devices,
+eight of them shorted dummies at the ends of the divider rows, and a
+layout with fewer, wider fingers does not serve, because the kit model's
+current falls for lv PMOS fingers wider than about 15 µm (design note 38).
+`scripts/bench_times.py` prints each testbench's run time and their sum at
+the end of the sign-off.
 
 The open rows, with their best figures and reasons, are listed in
 `signoff/pending`, which CI prints at the end of every run.
@@ -126,7 +129,8 @@ signs it off with signoff/mi_ota.toml. While designing, `make sim
 BENCH=response CORNER=tt` runs one testbench at one corner, and `make
 layout-png` redraws doc/mi_ota_layout.png. Records outside CI: `make
 vcm-runs` (supply and response with VCM at 0.325 V on the 0.6 V and 0.7 V
-corners), `make offset-run` (30 mismatch seeds at slow with VCM at 0.325 V)
+corners), `make offset-run` (30 mismatch seeds at slow with VCM at 0.325 V),
+`make fast-mismatch` (10 mismatch seeds of the response testbench at fast)
 and `make crossings` (each block's shortest testbench at the crossings of
 records/crossings.toml); their results are in doc/design_review.rst.
 
