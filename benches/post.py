@@ -40,10 +40,17 @@ def op_offsets(path, band):
 
 # ------------------------------------------------------------ response
 
-def responses(path, base):
+# Tones are read up to five times the nominal f0, which holds the match
+# window (to 2 f0) for an f0 up to 2.5 times nominal. The low range's record
+# steps too coarsely for the tones above (design note 47).
+READ_UP_TO_F0 = 5.0
+
+
+def responses(path, base, nominal):
     """Tone frequencies and the five transfers from the multitone record."""
     t, data = measure.read_wrdata(path)
     tones = base * np.array(MULTIPLES, dtype=float)
+    tones = tones[tones <= READ_UP_TO_F0 * nominal]
     phasor = {name: measure.tone_phasors(t, values, tones, base) for name, values in data.items()}
     vin = phasor["v(vinp)"] - phasor["v(vinn)"]
     # the lowest tone has one period in the window and shares it with the drift terms
@@ -62,7 +69,7 @@ def response(bands=RANGES):
     for band in bands:
         nominal = RANGES[band]
         # tone_scale in benches/response.sp is 1 in the low range and 10 in the high
-        f, h = responses(folder() / f"response_{band}.txt", BASE_HZ * nominal / 100)
+        f, h = responses(folder() / f"response_{band}.txt", BASE_HZ * nominal / 100, nominal)
         try:
             f0[band] = measure.phase_crossing(f, h["lp"], -90.0)
         except measure.MeasureError as error:

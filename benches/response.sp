@@ -14,13 +14,15 @@ vdd vdd 0 dc {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(vinp) v(vinn) v(vcm) v(lp) v(hp) v(bp) v(bs) v(ap)
-* Drive runs 0.1 s before the low range's 0.5 s base period and 10 ms
-* before the high range's 50 ms. Steps are 10 a period of the highest tone;
-* half the step moved Q by 0.5 % at tt (design note 44).
+* Drive runs 50 ms before the low range's 0.5 s base period and 5 ms
+* before the high range's 50 ms. The high range steps at 10 a period of its
+* highest tone, and the low range at 10 a period of 5 f0, the highest tone
+* that the figures read. Twice the high range's step added 1.7 % to its
+* match error at tt; the low range's added 0.5 % (design notes 44 and 47).
 if high = 0
-  tran 100u 600m
+  tran 200u 550m
 else
-  tran 10u 60m
+  tran 10u 55m
 end
 wrdata response_{$band}.txt v(vinp) v(vinn) v(vcm) v(lp) v(hp) v(bp) v(bs) v(ap)
 .endc

@@ -45,8 +45,12 @@ POWERUP = "tran 50u 20m 0 {cap} uic"
 # smaller caps are tried before the testbench fails
 POWERUP_CAPS = ("50u", "20u", "10u")
 # The first run only has to reach a state whose time constants can be read.
-# With the compensated divider they run from 0.4 ms at fast to 0.43 s at
-# slow, so 0.25 s settles tt and fast outright (design notes 35 and 44).
+# With the compensated divider they run from 0.4 ms at fast to 0.45 s at
+# slow, so 0.25 s settles tt and fast outright (design notes 35 and 44). A
+# first run of 2.5 s, five time constants at slow, was tried: the stability
+# testbench's probe at slow then fell to gmin stepping on every operating
+# point, a minute each, where the probe after 0.25 s and one extension
+# took 3 s (design note 47).
 FIRST_SETTLING_S = 0.25
 EXTENSIONS = 5
 # A transient deck (the response record) reads no operating point, and its
@@ -264,11 +268,14 @@ def stack_nodes(nodes):
     return sorted(name for name in nodes if STACK.search(name))
 
 
-def final(name, band, circuit, control, nodes, record):
+def final(name, band, circuit, control, nodes, record, length=None):
     """Bulk-node error and time constants at the settled state, then the deck's analyses if given.
 
     record is the last settling run's wrdata file, which gives the time
-    constant of a node whose admittance reads a negative capacitance.
+    constant of a node whose admittance reads a negative capacitance. Where
+    length is given, the record is flat (flat_record) and bounds every
+    node's time constant by length over TIME_CONSTANTS, so the admittance
+    runs are left out.
     """
     bulk = bulk_nodes(nodes)
     # Newton finds no point at slow unless the stacks' inner nodes are held
@@ -277,7 +284,8 @@ def final(name, band, circuit, control, nodes, record):
     injections = [f"iinj{index} 0 {node} dc 0 ac 0" for index, node in enumerate(bulk)]
     measuring = ["set wr_singlescale", "set wr_vecnames", "op", f"wrnodev {name}_op.ic",
                  f"wrdata {name}_bulk_op.txt " + " ".join(f"v({node})" for node in bulk)]
-    for index, node in enumerate(bulk):
+    # each ac re-solves the operating point, 2 s to 5 s on the whole filter
+    for index, node in enumerate(bulk if length is None else []):
         measuring += [f"alter iinj{index} acmag=1",
                       f"ac lin 1 {TAU_HZ:g} {TAU_HZ:g}",
                       f"wrdata {name}_z{index}.txt v({node})",
@@ -291,6 +299,8 @@ def final(name, band, circuit, control, nodes, record):
     _, solved = measure.read_wrdata(folder() / f"{name}_bulk_op.txt")
     solved = {key[2:-1]: float(values[0]) for key, values in solved.items()}
     node, error = settle.largest_shift(nodes, solved, bulk)
+    if length is not None:
+        return node, error, "every node", length / TIME_CONSTANTS
     slowest, tau = slowest_node(name, band, bulk, record)
     return node, error, slowest, tau
 
@@ -351,22 +361,31 @@ def settle_band(stem, band, circuit, control):
     limit = TRANSIENT_SETTLING_S if transient(control) else float("inf")
     settled_for = 0.0
     length = FIRST_SETTLING_S
-    # An AC deck's analyses run in every probe, so that the probe that finds
-    # the state settled has made them; a run that settles further overwrites them.
-    analyses = None if transient(control) else control
+    analysed = False
     for index in range(1, EXTENSIONS + 2):
         state, drift, record = settling(stem, band, circuit, state, length, index)
         settled_for += length
         nodes = settle.read_nodes(state)
-        if analyses is None and flat_record(record):
-            # A transient deck needs only the time constants, and the record
-            # bounds every node's by its length over five where none moves
-            # more than FLAT_V in its last half; the probe is left out.
-            node, error, slowest, tau = None, None, "every node", length / TIME_CONSTANTS
+        if flat_record(record):
+            # The record bounds every node's time constant by its length over
+            # five where none moves more than FLAT_V in its last half. A
+            # transient deck needs only the time constants, so its probe is
+            # left out; an AC deck's probe solves the point and makes its
+            # analyses, without the admittance runs.
             print(f"{band} range: every bulk and stack node of {record.name} stays within "
-                  f"{settle.FLAT_V * 1e3:g} mV over its last half; settled without a probe")
+                  f"{settle.FLAT_V * 1e3:g} mV over its last half; time constants bounded by "
+                  f"{length / TIME_CONSTANTS:g} s" + ("; settled without a probe" if transient(control) else ""))
+            if transient(control):
+                node, error, slowest, tau = None, None, "every node", length / TIME_CONSTANTS
+            else:
+                node, error, slowest, tau = final(f"{stem}_{band}_probe{index}", band, circuit, control,
+                                                  nodes, record, length)
+                analysed = True
             break
-        node, error, slowest, tau = final(f"{stem}_{band}_probe{index}", band, circuit, analyses, nodes, record)
+        # a record still moving reads its time constants from the admittances;
+        # the analyses wait for a settled state, as at slow the first probe is
+        # never the last (design note 47)
+        node, error, slowest, tau = final(f"{stem}_{band}_probe{index}", band, circuit, None, nodes, record)
         if settled_for >= TIME_CONSTANTS * tau and drift <= MAX_DRIFT_V:
             break
         length = min(TIME_CONSTANTS * tau, limit - settled_for)
@@ -400,6 +419,9 @@ def settle_band(stem, band, circuit, control):
         raise RuntimeError(f"{band} range: the bulk nodes still drift {drift * 1e3:.3g} mV")
     if abs(error) > MAX_ERROR_V:
         raise RuntimeError(f"{band} range: {node} solved {error * 1e3:.3g} mV from its settled value")
+    if not analysed:
+        # settled by the admittances' time constants: the analyses from the same state
+        final(f"{stem}_{band}_analyses", band, circuit, control, nodes, record, length)
     return state
 
 

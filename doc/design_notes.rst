@@ -1227,3 +1227,57 @@ read a static gain error of -5.69 % in that CI run, where a sign-off run of
 the same cell with 0.5 s read -1.90 %. The bulk nodes pass the settling
 checks in both, so the follower's static state at slow is not settled to
 the row's 2 % by the testbench's criteria, and the figure stays open.
+
+47. Testbench time inside the budget
+====================================
+
+The CI runs of note 46 spent their time in three places: the bulk-node
+admittance runs of every probe, the probes at slow that made their
+analyses before the state was settled, and the response records. Each
+cut below was checked against the same testbench before it (single runs,
+extracted, 2026-12-25).
+
+- An ac analysis re-solves the operating point, 2 s to 5 s on the whole
+  filter, so the twelve admittance runs of a probe took about 50 s. Where
+  the settling record is flat (note 44) its length already bounds every
+  time constant, so that probe leaves them out and makes only the deck's
+  analyses. The supply testbench at tt took 68 s instead of 80 s and read
+  24.67 dB and 24.53 dB as before, and the stability testbench at tt took
+  246 s and read the same margins.
+- A probe whose record still moves reads its time constants from the
+  admittances and makes no analyses; those come in one run from the
+  state that passes the checks. At slow, where the first probe is never
+  the last, the stability testbench took 452 s instead of 562 s, the
+  supply testbench 200 s instead of 321 s (26.7 dB and -4.6 dB as before),
+  and the ota testbench read a gm ratio of 9.468.
+- The response records start 50 ms (low range) and 5 ms (high range)
+  before their base period instead of 100 ms and 10 ms. Cut from the same
+  records, the shorter lead-in moved f0, Q and the match error by less than
+  0.1 % at tt and 0.6 % at slow.
+- The figures read the tones up to 5 f0 instead of 10 f0, which holds the
+  match window (to 2 f0) for an f0 up to 2.5 times nominal, and the low
+  range's record steps at 200 us instead of 100 us, ten steps a period of
+  the 498 Hz tone. From the same settled state at tt it read f0 97.47 Hz, Q
+  0.7031 and a match error of 5.69 % against 97.83 Hz, 0.7029 and 5.23 %
+  at 100 us with every tone, and 97.81 Hz, 0.7007 and 5.15 % at 50 us; at
+  slow 102.52 Hz, 0.6979 and 7.58 % against 102.92 Hz, 0.6963 and 6.86 %.
+  The record took 25 s instead of 49 s. The coarser step reads the low
+  range's f0 0.4 % low, so the f0 ratio reads 0.4 % high (10.41 against
+  10.36 at tt). Trapezoidal integration at 200 us read 97.56 Hz and was
+  not taken, because the testbenches keep Gear against the well diode's
+  'timestep too small'. The same cut in the high range (20 us) raised its
+  match error at tt from 7.47 % to 9.19 %, against the typical row's 10 %,
+  and was not kept. Reading only up to 5 f0 moved the figures by less than
+  0.2 % on the same records.
+
+Two cuts were tried and taken back. A first settling run of 2.5 s, five
+time constants at slow, costs about what 0.25 s does, because a run takes
+1000 print steps whatever its length; but from its state the stability
+testbench's probe at slow fell to gmin stepping on every operating point,
+about a minute each, where the state after 0.25 s and one extension
+solved in 3 s. The two states lay 3.5 mV apart on the outputs and 2.8 mV
+on the bulk nodes, both settled by the testbench's criteria. Reading the
+response tones over half the base period, which holds whole half cycles of
+the odd harmonics of 2 Hz that the tones are, moved the low range's match
+error at tt from 5.2 % to 19.4 %, because the cubic drift term takes up
+the lowest tones over so short a window.

@@ -230,3 +230,87 @@ def test_negative_conductance_is_no_case_for_the_drift(run_folder):
     write_record(record, t, {"v(xdut.wn3)": 0.29 - 4e-3 * np.exp(-t / 1.0)})
     with pytest.raises(bench.measure.MeasureError, match="conductance"):
         bench.slowest_node("response_low_probe1", "low", ["xdut.wn3"], record)
+
+
+# ------------------------------------------------------------------------------
+# Settling plan of an AC deck
+# ------------------------------------------------------------------------------
+
+AC_DECK = ["ac dec 10 1m 10k", "wrdata supply_$band.txt v(lp)"]
+
+
+def fake_runs(folder, wp_record, tau_s):
+    """A stand-in for bench.run that writes what each run would, and lists the runs made."""
+    made = []
+
+    def run(name, circuit, control, what="", transient_op=False):
+        made.append((name, control))
+        state = "".join(f".ic v({node}) = {value}\n" for node, value in (("wp", 0.3), ("wn", 0.3), ("lp", 0.3)))
+        if name.endswith("_powerup") or "_settle" in name:
+            (folder / f"{name}.ic").write_text(state)
+        if "_settle" in name:
+            t = record_time(0.25)
+            write_record(folder / f"{name}.txt", t, {"v(wp)": wp_record(t), "v(wn)": 0.3 + 0 * t})
+        if "_probe" in name or "_analyses" in name:
+            (folder / f"{name}_bulk_op.txt").write_text(" sigp v(wn) v(wp)\n 3.25e-01 3.0e-01 3.0e-01\n")
+            for index, node in enumerate(("wn", "wp")):
+                if admittances_in(control):
+                    write_impedance(folder / f"{name}_z{index}.txt", node, 1e-12, tau_s * 1e-12)
+        return ""
+    return run, made
+
+
+def analyses_in(control):
+    return "ac dec 10 1m 10k" in control
+
+
+def admittances_in(control):
+    return any(line.startswith("ac lin 1") for line in control)
+
+
+def test_flat_record_makes_the_analyses_in_its_only_probe(run_folder, monkeypatch):
+    run, made = fake_runs(run_folder, lambda t: 0.3 + 0.1e-3 * np.exp(-t / 0.01), 1.0)
+    monkeypatch.setattr(bench, "run", run)
+    monkeypatch.setattr(bench, "largest_pair", lambda circuit, nodes: ("xgm r1p pair 1", 0.0))
+    bench.settle_band("supply", "low", ["* circuit"], AC_DECK)
+    names = [name for name, _ in made]
+    assert names == ["supply_low_powerup", "supply_low_settle1", "supply_low_probe1"]
+    control = made[-1][1]
+    assert analyses_in(control) and not admittances_in(control)
+
+
+def test_moving_record_reads_admittances_then_makes_the_analyses(run_folder, monkeypatch):
+    # 0.66 mV over the last half, 0.15 mV over the last fifth; the admittances give 10 ms
+    run, made = fake_runs(run_folder, lambda t: 0.3 - 4e-3 * np.exp(-t / 0.08), 0.01)
+    monkeypatch.setattr(bench, "run", run)
+    monkeypatch.setattr(bench, "largest_pair", lambda circuit, nodes: ("xgm r1p pair 1", 0.0))
+    bench.settle_band("supply", "low", ["* circuit"], AC_DECK)
+    names = [name for name, _ in made]
+    assert names == ["supply_low_powerup", "supply_low_settle1", "supply_low_probe1", "supply_low_analyses"]
+    probe, analyses = made[2][1], made[3][1]
+    assert admittances_in(probe) and not analyses_in(probe)
+    assert analyses_in(analyses) and not admittances_in(analyses)
+
+
+def test_moving_record_with_a_long_time_constant_settles_further(run_folder, monkeypatch):
+    # 0.4 s from the admittances: 0.25 s is short of five, so one extension of 2 s follows
+    run, made = fake_runs(run_folder, lambda t: 0.3 - 4e-3 * np.exp(-t / 0.08), 0.4)
+    monkeypatch.setattr(bench, "run", run)
+    monkeypatch.setattr(bench, "largest_pair", lambda circuit, nodes: ("xgm r1p pair 1", 0.0))
+    bench.settle_band("supply", "low", ["* circuit"], AC_DECK)
+    names = [name for name, _ in made]
+    assert names == ["supply_low_powerup", "supply_low_settle1", "supply_low_probe1", "supply_low_settle2",
+                     "supply_low_probe2", "supply_low_analyses"]
+    assert [analyses_in(control) for _, control in made] == [False] * 5 + [True]
+    assert "tran 0.002 2" in made[3][1]
+
+
+def test_state_that_still_drifts_makes_no_analyses(run_folder, monkeypatch):
+    # 5.3 mV over the last fifth of every record, against 1 mV
+    run, made = fake_runs(run_folder, lambda t: 0.3 - 0.1 * np.exp(-t / 0.1), 0.01)
+    monkeypatch.setattr(bench, "run", run)
+    monkeypatch.setattr(bench, "largest_pair", lambda circuit, nodes: ("xgm r1p pair 1", 0.0))
+    with pytest.raises(RuntimeError, match="still drift"):
+        bench.settle_band("supply", "low", ["* circuit"], AC_DECK)
+    assert not any(analyses_in(control) for _, control in made)
+    assert sum("_settle" in name for name, _ in made) == bench.EXTENSIONS + 1
