@@ -52,6 +52,12 @@ POWERUP_CAPS = ("50u", "20u", "10u")
 # point, a minute each, where the probe after 0.25 s and one extension
 # took 3 s (design note 47).
 FIRST_SETTLING_S = 0.25
+# A first record that still moves is extended once by five of the slowest
+# time constant met at any corner (0.45 s at slow) before a probe reads the
+# node's own. The probe's twelve admittance runs each re-solve the operating
+# point, which at times falls to gmin stepping for a minute a run (design
+# note 47).
+BLIND_EXTENSION_S = 2.5
 EXTENSIONS = 5
 # A transient deck (the response record) reads no operating point, and its
 # tone fit takes a cubic drift out of the record, so it settles for at most
@@ -88,8 +94,12 @@ MAX_DRIFT_V = 1e-3
 # back to a transient operating point); at 1000 it converged without gmin or
 # source stepping. With the pseudo-resistor pairs in wells of their own the
 # follower at tt found no point at a vntol of 100 uV even at 5000
-# iterations, and found one 0.7 mV from the settled state at 1 mV.
-OPTIONS = ".option vntol=1m abstol=1e-12 itl1=1000"
+# iterations, and found one 0.7 mV from the settled state at 1 mV. At the
+# configuration's relative tolerance of 1e-4 the filter's point at slow
+# fell through gmin and source stepping to the transient fallback, minutes
+# an analysis, and at 1e-3 Newton converged in 2.5 s; vntol sets the
+# voltages' tolerance either way (design note 47).
+OPTIONS = ".option vntol=1m abstol=1e-12 itl1=1000 reltol=1e-3"
 
 
 def folder():
@@ -252,9 +262,17 @@ def settling(stem, band, circuit, state_file, seconds, index):
 
 
 def flat_record(record):
-    """True where every node of a settling record stays within FLAT_V over its last half."""
+    """True where every bulk node of a settling record stays within FLAT_V over its last half.
+
+    The stacks' inner nodes are left out, as in the drift: at a relative
+    tolerance of 1e-3 the solver leaves them up to 0.6 mV of wander at tt,
+    which sent a settled mismatch sample to a probe of 9 minutes.
+    """
     t, data = measure.read_wrdata(record)
-    return all(settle.flat_tail(t, values) for values in data.values())
+    bulk = [values for key, values in data.items() if BULK.search(key[2:-1])]
+    if not bulk:
+        raise RuntimeError(f"{record.name} records no bulk node")
+    return all(settle.flat_tail(t, values) for values in bulk)
 
 
 def bulk_nodes(nodes):
@@ -372,7 +390,7 @@ def settle_band(stem, band, circuit, control):
             # transient deck needs only the time constants, so its probe is
             # left out; an AC deck's probe solves the point and makes its
             # analyses, without the admittance runs.
-            print(f"{band} range: every bulk and stack node of {record.name} stays within "
+            print(f"{band} range: every bulk node of {record.name} stays within "
                   f"{settle.FLAT_V * 1e3:g} mV over its last half; time constants bounded by "
                   f"{length / TIME_CONSTANTS:g} s" + ("; settled without a probe" if transient(control) else ""))
             if transient(control):
@@ -382,9 +400,12 @@ def settle_band(stem, band, circuit, control):
                                                   nodes, record, length)
                 analysed = True
             break
+        if index == 1:
+            print(f"{band} range: {record.name} still moves; {BLIND_EXTENSION_S:g} s more before a probe")
+            length = BLIND_EXTENSION_S
+            continue
         # a record still moving reads its time constants from the admittances;
-        # the analyses wait for a settled state, as at slow the first probe is
-        # never the last (design note 47)
+        # the analyses wait for a settled state
         node, error, slowest, tau = final(f"{stem}_{band}_probe{index}", band, circuit, None, nodes, record)
         if settled_for >= TIME_CONSTANTS * tau and drift <= MAX_DRIFT_V:
             break

@@ -1270,6 +1270,27 @@ extracted, 2026-12-25).
   and was not kept. Reading only up to 5 f0 moved the figures by less than
   0.2 % on the same records.
 
+The clean-clone CI run of commit 8bccf00 (2026-12-25) with these cuts took
+31 minutes on 8 cores and summed 215 CPU minutes, still over the budget.
+One mismatch sample (9) took 803 s in the response testbench and 796 s in
+the supply testbench, and the stability testbench at slow 674 s. Three
+more changes followed.
+
+- Sample 9's settling record was flat on every bulk node, but one inner
+  stack node wandered 0.55 mV, so it went to a probe whose operating
+  points fell to gmin stepping, 40 s each. The flat test now reads the
+  bulk nodes alone, as the drift test does; the supply testbench's sample
+  9 then took 177 s.
+- A first record that still moves is extended by 2.5 s, five of the
+  slowest time constant met at any corner (0.45 s at slow), before any
+  probe reads the time constants from the admittances.
+- The probe's operating point runs at a relative tolerance of 1e-3. From
+  the settled state of the stability testbench at slow it fell at 1e-4
+  through gmin and source stepping to the transient fallback, several
+  minutes for each of its eleven analyses, and converged in 2.5 s at
+  1e-3; with a gmin of 1e-15 it converged in 2.7 s as well. The voltage
+  tolerance is vntol (1 mV) at either relative tolerance.
+
 Two cuts were tried and taken back. A first settling run of 2.5 s, five
 time constants at slow, costs about what 0.25 s does, because a run takes
 1000 print steps whatever its length; but from its state the stability

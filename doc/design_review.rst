@@ -734,3 +734,126 @@ as the nominal fast corner does (186.5 Hz): the OTAs' own gain of about 5
 there (D6) sets those figures, and the stacks carry 60 mV to 103 mV a
 pair. The record therefore does not yet show the stacks' spread in the low
 range at fast; it is to be repeated after the NMOS stack of D6 is mended.
+
+7. NMOS stack of the MI-OTA
+===========================
+
+7.1 The change
+--------------
+
+The NMOS diodes and their regulated-cascode copies hold each copy's drain
+at its diode's gate voltage, which runs from about 18 mV to 34 mV at fast
+and Iset to about 200 mV at slow and 10 Iset, so the copies leave
+saturation at low current and the cascodes have no room at slow in the
+high range (D6). No single W/L serves both ends, so every NMOS mirror
+drain is held at one reference VX of about 5 UT that does not follow the
+gate voltage, and each gate is set by a loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Part
+     - Before
+     - After
+   * - Drain reference VX, one per cell
+     - none
+     - a diode MVB (gate and drain at vb) on a PMOS copy of ib, a copy MXS of
+       MVB sinking from VX, and a wide follower MX from vb to VX, so that
+       VX = UT ln(S_MX/S_MXS), set by one W/L ratio (148 for 5 UT) and
+       free of VT and n in weak inversion
+   * - Diodes XM3, XM4
+     - diode-connected, so d1 and d2 sit at their own gate voltage
+     - active diodes: a PMOS pair compares d1 (d2) with VX; its VX-side
+       drain feeds a small diode MD (S3/16) that sets the gate g1 (g2) of
+       XM3 (XM4) and of its copy, and its other drain goes to ground, so
+       the loop holds the pair's drain node near VX
+   * - Copies XM5, XM6 and boosters XMa5, XMa6
+     - one-device boosters at the diode's current density hold x5 and x6
+       at the diode's gate voltage
+     - five-device boosters (PMOS pair on x5 or x6 against VX, NMOS mirror
+       load) drive the cascode gates g5 and g6, so that x5 and x6 sit at VX
+   * - PMOS mirror XM10, XM9 and cascodes
+     - W/L 10 (20/2 um), 0.36 V at slow and 15 Iset
+     - wider, so that d5 leaves XM5c its 4 UT at slow in the high range
+   * - Rows of the project's own
+     - none on headroom
+     - ota_vds_margin: the ota testbench's least drain-source margin above
+       4 UT over the pair, the sources, the copies, the cascodes and the
+       boosters' pairs, at least 0 mV at every corner in both ranges,
+       printed with the device that has it
+
+The two boosters' Iset/4 are replaced by four amplifier tails and the
+reference's Iset/32, about the same current per cell. The expected result is a gm
+ratio within 9.5 to 10.5 at every corner and crossing, an OTA gain at fast
+in the low range near that at tt, and the supply rejection of one OTA in
+the low range near its 25 dB in the high range, before the remaining
+supply paths of D10 are broken down.
+
+7.2 Review of the change
+------------------------
+
+The change of section 7.1 was given, with the specification and the cell
+before the change, to one reviewer with no part in it, who worked by
+reading, by hand calculation and by operating-point runs of single kit
+devices at ss 0 C, tt 27 C and ff 70 C (outside the project's
+testbenches). Pair offsets, copy errors, loop stability and power are the
+reviewer's hand estimates. The table lists the findings and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - N1
+     - At ff and 70 C a W/L 1 diode with 148 mV across it needs a VGS of
+       -13 mV to carry 10 nA, and MD cannot take g1 below 0 V, so the
+       loop rails, XM3 and XM6 sink a fixed 14.3 nA and 21.4 nA, d1 falls
+       to 40 mV and the OTA's gm is about zero at fast in the low range.
+     - high
+     - XM3 to XM6 go to W/L near 0.2 (diode voltage 63 mV at fast and
+       Iset, about 267 mV at slow and 10 Iset).
+     - ota testbench at fast, gm_low_ns and the margin row
+   * - N2
+     - One narrow MD carries 0.41 to 0.65 of its design current at XM3's
+       gate voltage, so the comparator unbalances and d1 sits 11 mV to
+       15 mV under 4 UT at slow and 4 mV under at tt in the low range; the
+       copies then read about 4.4 % high at slow.
+     - high
+     - MD is built from series devices of XM3's finger width, an exact
+       fraction of XM3, and the tail is chosen so that MD takes half of it
+       at nominal.
+     - ota testbench at slow and tt, margin row and gm ratio
+   * - N3
+     - The booster pair's output device must hold (g5 - VX) + 4 UT of VSG
+       (308 mV at slow and 10 Iset, 107 mV at fast) while the tail still
+       fits; pairs of W/L 10 and 1 fail both ends, and a cascoded tail
+       fails by about 49 mV at slow.
+     - medium
+     - Booster pairs near W/L 0.1 (1/10 um) with single-device tails.
+     - ota testbench at slow, margin row over the booster pairs and tails
+   * - N4
+     - With about 0.8 pF on g1, gm_MD of 19.5 nS and d1 at high impedance
+       the diode loop has an estimated 30 degrees of phase margin, and no
+       stability or start-up row covers the four new loops a cell.
+     - medium
+     - g1 made the dominant pole or the loop gain cut; each loop's step
+       response checked on one OTA.
+     - loop check of one OTA (design notes); rows for the loops not built yet
+   * - N5
+     - The power estimate of section 7.1 added the boosters' current that
+       the change removes; the sum is about 0.06 Iset less per cell, not 4 %
+       more.
+     - low
+     - Estimate corrected in section 7.1.
+     - power testbench
+
+The reviewer found the reference sound (VX = UT ln 148 cancels VT and n,
+and MX's Early effect raises VX by about 4.5 mV), the diode loop's pair
+(W/L 10 leaves its tail 216 mV at slow and 10 Iset) and the cascodes
+(XM5c keeps 124 mV and XM6c 180 mV at slow and 10 Iset with x5 at VX, so
+the PMOS mirror need not be widened for 4 UT).

@@ -286,23 +286,25 @@ def test_moving_record_reads_admittances_then_makes_the_analyses(run_folder, mon
     monkeypatch.setattr(bench, "largest_pair", lambda circuit, nodes: ("xgm r1p pair 1", 0.0))
     bench.settle_band("supply", "low", ["* circuit"], AC_DECK)
     names = [name for name, _ in made]
-    assert names == ["supply_low_powerup", "supply_low_settle1", "supply_low_probe1", "supply_low_analyses"]
-    probe, analyses = made[2][1], made[3][1]
+    assert names == ["supply_low_powerup", "supply_low_settle1", "supply_low_settle2", "supply_low_probe2",
+                     "supply_low_analyses"]
+    assert f"tran {bench.BLIND_EXTENSION_S / 1000:g} {bench.BLIND_EXTENSION_S:g}" in made[2][1]
+    probe, analyses = made[3][1], made[4][1]
     assert admittances_in(probe) and not analyses_in(probe)
     assert analyses_in(analyses) and not admittances_in(analyses)
 
 
 def test_moving_record_with_a_long_time_constant_settles_further(run_folder, monkeypatch):
-    # 0.4 s from the admittances: 0.25 s is short of five, so one extension of 2 s follows
-    run, made = fake_runs(run_folder, lambda t: 0.3 - 4e-3 * np.exp(-t / 0.08), 0.4)
+    # 0.8 s from the admittances: 2.75 s is short of five, so one extension of 4 s follows
+    run, made = fake_runs(run_folder, lambda t: 0.3 - 4e-3 * np.exp(-t / 0.08), 0.8)
     monkeypatch.setattr(bench, "run", run)
     monkeypatch.setattr(bench, "largest_pair", lambda circuit, nodes: ("xgm r1p pair 1", 0.0))
     bench.settle_band("supply", "low", ["* circuit"], AC_DECK)
     names = [name for name, _ in made]
-    assert names == ["supply_low_powerup", "supply_low_settle1", "supply_low_probe1", "supply_low_settle2",
-                     "supply_low_probe2", "supply_low_analyses"]
-    assert [analyses_in(control) for _, control in made] == [False] * 5 + [True]
-    assert "tran 0.002 2" in made[3][1]
+    assert names == ["supply_low_powerup", "supply_low_settle1", "supply_low_settle2", "supply_low_probe2",
+                     "supply_low_settle3", "supply_low_probe3", "supply_low_analyses"]
+    assert [analyses_in(control) for _, control in made] == [False] * 6 + [True]
+    assert "tran 0.004 4" in made[4][1]
 
 
 def test_state_that_still_drifts_makes_no_analyses(run_folder, monkeypatch):
@@ -314,3 +316,15 @@ def test_state_that_still_drifts_makes_no_analyses(run_folder, monkeypatch):
         bench.settle_band("supply", "low", ["* circuit"], AC_DECK)
     assert not any(analyses_in(control) for _, control in made)
     assert sum("_settle" in name for name, _ in made) == bench.EXTENSIONS + 1
+
+
+def test_inner_stack_wander_leaves_a_record_flat(tmp_path):
+    t = record_time(0.25)
+    record = tmp_path / "response_low_settle1.txt"
+    write_record(record, t, {"v(xdut.wp1)": 0.3 + 0 * t, "v(xdut.xgm5.r3n_1)": 0.3 + 0.6e-3 * np.sin(40 * t)})
+    assert bench.flat_record(record)
+    write_record(record, t, {"v(xdut.wp1)": 0.3 + 0.6e-3 * np.sin(40 * t), "v(xdut.xgm5.r3n_1)": 0.3 + 0 * t})
+    assert not bench.flat_record(record)
+    write_record(record, t, {"v(xdut.xgm5.r3n_1)": 0.3 + 0 * t})
+    with pytest.raises(RuntimeError, match="no bulk node"):
+        bench.flat_record(record)
