@@ -373,6 +373,30 @@ def transient(control):
     return any(line.split()[:1] == ["tran"] for line in control)
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """A SPICE number such as 200u, 1.5meg or 2e-4."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise RuntimeError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def halved_steps(control):
+    """The control lines with every 'tran TSTEP TSTOP' given a largest step of TSTEP/2."""
+    lines = []
+    for line in control:
+        words = line.split()
+        if words[:1] == ["tran"]:
+            if len(words) != 3:
+                raise RuntimeError(f"cannot halve the step of {line.strip()!r}")
+            line = line.replace(line.strip(), f"tran {words[1]} {words[2]} 0 {spice_number(words[1]) / 2:g}")
+        lines.append(line)
+    return lines
+
+
 def settle_band(stem, band, circuit, control):
     power_up(stem, band, circuit)
     state = folder() / f"{stem}_{band}_powerup.ic"
@@ -414,8 +438,18 @@ def settle_band(stem, band, circuit, control):
             break
     if transient(control):
         # a transient deck starts from the settled state itself, with its signals on
-        run(f"{stem}_{band}", constant(circuit) + [f".include {state}"], start(band) + control,
-            f"the deck's transient after {settled_for:.3g} s of settling")
+        lines = constant(circuit) + [f".include {state}"]
+        try:
+            run(f"{stem}_{band}", lines, start(band) + control,
+                f"the deck's transient after {settled_for:.3g} s of settling")
+        except RuntimeError:
+            # the kit's well diode can stop a record at its step; half the step passes
+            log = (folder() / f"{stem}_{band}.log").read_text(errors="replace")
+            if "timestep too small" not in log.lower():
+                raise
+            print(f"{band} range: the deck's transient stopped with 'timestep too small'; "
+                  "again at half its largest step")
+            run(f"{stem}_{band}", lines, start(band) + halved_steps(control), "the deck's transient at half its step")
     print(f"settle_{band}_s = {settled_for:.6g}")
     print(f"tau_{band}_s = {tau:.6g}")
     print(f"settle_over_tau_{band} = {settled_for / tau:.6g}")

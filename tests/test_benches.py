@@ -328,3 +328,44 @@ def test_inner_stack_wander_leaves_a_record_flat(tmp_path):
     write_record(record, t, {"v(xdut.xgm5.r3n_1)": 0.3 + 0 * t})
     with pytest.raises(RuntimeError, match="no bulk node"):
         bench.flat_record(record)
+
+
+def test_spice_numbers():
+    assert bench.spice_number("200u") == pytest.approx(2e-4)
+    assert bench.spice_number("550m") == pytest.approx(0.55)
+    assert bench.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert bench.spice_number("2e-4") == pytest.approx(2e-4)
+    assert bench.spice_number("10us") == pytest.approx(1e-5)
+    for garbled in ("", "u200", "abc", "1..5m"):
+        with pytest.raises(RuntimeError):
+            bench.spice_number(garbled)
+
+
+def test_halved_steps_give_each_transient_a_largest_step():
+    control = ["if high = 0", "  tran 200u 550m", "else", "  tran 10u 55m", "end", "wrdata x.txt v(lp)"]
+    assert bench.halved_steps(control) == ["if high = 0", "  tran 200u 550m 0 0.0001", "else",
+                                           "  tran 10u 55m 0 5e-06", "end", "wrdata x.txt v(lp)"]
+    with pytest.raises(RuntimeError):
+        bench.halved_steps(["tran 10u 55m 0 5u uic"])
+
+
+def test_record_stopped_by_the_well_diode_runs_again_at_half_step(run_folder, monkeypatch):
+    made = []
+
+    def run(name, circuit, control, what="", transient_op=False):
+        made.append((name, control))
+        state = "".join(f".ic v({node}) = 0.3\n" for node in ("wp", "wn"))
+        if name.endswith("_powerup") or "_settle" in name:
+            (run_folder / f"{name}.ic").write_text(state)
+        if "_settle" in name:
+            t = record_time(0.25)
+            write_record(run_folder / f"{name}.txt", t, {"v(wp)": 0.3 + 0 * t, "v(wn)": 0.3 + 0 * t})
+        if name == "response_low" and len([m for m in made if m[0] == name]) == 1:
+            (run_folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 0.04\n")
+            raise RuntimeError("ngspice failed in response_low")
+        return ""
+    monkeypatch.setattr(bench, "run", run)
+    monkeypatch.setattr(bench, "largest_pair", lambda circuit, nodes: ("xgm r1p pair 1", 0.0))
+    bench.settle_band("response", "low", ["* circuit"], ["tran 200u 550m", "wrdata r.txt v(lp)"])
+    records = [control[-2:] for name, control in made if name == "response_low"]
+    assert records == [["tran 200u 550m", "wrdata r.txt v(lp)"], ["tran 200u 550m 0 0.0001", "wrdata r.txt v(lp)"]]
