@@ -1291,6 +1291,13 @@ more changes followed.
   1e-3; with a gmin of 1e-15 it converged in 2.7 s as well. The voltage
   tolerance is vntol (1 mV) at either relative tolerance.
 
+The clean-clone CI run of commit 4a28c84 (2026-12-25) took 27 minutes on 8
+cores and summed 191.7 CPU minutes of testbench time. Response sample 3
+gave no f0 ratio: its low-range record at 200 us stopped at 44 ms with
+'timestep too small' in the kit's well diode of wp1. The same record with
+a largest step of 100 us ran through, so a record that stops that way now
+runs once more at half its largest step.
+
 Two cuts were tried and taken back. A first settling run of 2.5 s, five
 time constants at slow, costs about what 0.25 s does, because a run takes
 1000 print steps whatever its length; but from its state the stability
