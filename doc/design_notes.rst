@@ -1209,7 +1209,8 @@ divider, each with unit tests on known answers and garbled inputs.
   machine, where the former fit gave one figure in every setting, so the
   test shows that the new fit does not vary, not that the former one did.
 
-The clean-clone CI run of commit 39288a4 (2026-12-25) took 38 minutes on 8
+The clean-clone CI run of commit 39288a4 (2026-12-25, a commit of this
+circuit in a branch that was not kept) took 38 minutes on 8
 cores and summed 266 CPU minutes of testbench time, against 570 in the CI
 run of acbd6f4 and the 200 minutes that CI is budgeted. The response
 testbench took 132 of them over 34 runs, the supply testbench 43 over 13,
@@ -1296,7 +1297,11 @@ cores and summed 191.7 CPU minutes of testbench time. Response sample 3
 gave no f0 ratio: its low-range record at 200 us stopped at 44 ms with
 'timestep too small' in the kit's well diode of wp1. The same record with
 a largest step of 100 us ran through, so a record that stops that way now
-runs once more at half its largest step.
+runs once more at half its largest step. The clean-clone CI run of commit
+a4b8d27 (2026-12-25) then took 25 minutes on 8 cores and summed 179.3 CPU
+minutes: response 34 runs, distortion 13, supply 13, stability,
+dynamic_range and the short testbenches 3 each. Every one of the 30
+response samples gave an f0 ratio, and every row gives a value at slow.
 
 Two cuts were tried and taken back. A first settling run of 2.5 s, five
 time constants at slow, costs about what 0.25 s does, because a run takes

@@ -548,7 +548,7 @@ the findings, with what was done.
        5.96 % (fast) with 4.4/0.5 um stacks at VDD (schematic). Each pair now sits in
        its own n-well tied to its common drain; THD 0.23 % and 0.14 % at tt,
        1.27 % and 0.13 % at fast (schematic), 0.33 % and 0.15 % at tt and
-       1.22 % and 0.13 % at fast (extracted, CI run of 39288a4). The fast low range carries
+       1.22 % and 0.13 % at fast (extracted, CI run of a4b8d27). The fast low range carries
        the follower offset of D6.
      - distortion testbench, rows thd_low and thd_high
    * - W2
@@ -559,7 +559,7 @@ the findings, with what was done.
      - Confirmed at 2.2/1.2 um (0.774 and 0.716 at fast, schematic). With
        the wells of their own there is no leakage path to VDD; 1.5/1.8 um
        gives 1.045 to 1.103 at every corner on the schematic and 1.080 to
-       1.129 extracted (CI run of 39288a4). The fourth stack to VCM that the
+       1.142 extracted (CI run of a4b8d27). The fourth stack to VCM that the
        reviewer proposed was not needed.
      - divider testbench, row divider_weight
    * - W3
@@ -616,7 +616,7 @@ frequencies and its 10 MOhm load, and the settling cost.
 
 The review of the corner runs found D1 to D11. The table gives, for each,
 what was done and the test or run that covers it. Figures are from the
-clean-clone CI run of commit 39288a4 (2026-12-25), extracted MI-OTA in every
+clean-clone CI run of commit a4b8d27 (2026-12-25), extracted MI-OTA in every
 instance, unless the line names another run.
 
 .. list-table::
@@ -635,7 +635,7 @@ instance, unless the line names another run.
    * - D2
      - Compensated divider: stacks of three back-to-back pairs, each pair in
        its own well, sized in circuit (design note 42).
-     - divider testbench, row divider_weight: 1.080 to 1.129 over 36 inputs and
+     - divider testbench, row divider_weight: 1.080 to 1.142 over 36 inputs and
        corners (met)
    * - D3
      - Three pairs in series, each pair's well on its common drain, which
@@ -645,7 +645,7 @@ instance, unless the line names another run.
    * - D4
      - The stacks triple the range an OTA can cancel; every settled
        testbench prints the largest settled pair voltage.
-     - follower_static_gain -1.70 % (tt), -5.69 % (slow),
+     - follower_static_gain -1.70 % (tt), -3.94 % (slow),
        -29.8 % (fast, D6); stack_pair figures; offset run
        (section 6.4); lp_offset_mismatch and thd_mismatch stay pending
    * - D5
@@ -662,10 +662,12 @@ instance, unless the line names another run.
        every corner, not from single devices.
      - row divider_weight
    * - D8
-     - Short bulk time constants, shorter records and one probe less a
-       settled AC testbench (design note 44).
-     - scripts/bench_times.py at the end of CI: 266 CPU minutes against 200,
-       missed (design note 44)
+     - Short bulk time constants, shorter records, probes that leave out
+       the admittance runs on a flat record, one blind extension before a
+       probe and the probe's point at a relative tolerance of 1e-3 (design
+       notes 44 and 47).
+     - scripts/bench_times.py at the end of CI: 179.3 CPU minutes against
+       200, met; CI took 25 minutes on 8 cores
    * - D9
      - Time constants from the settling record where the admittance fails,
        a record ending on a repeated point accepted, logs written as they
@@ -684,8 +686,9 @@ instance, unless the line names another run.
      - The compensated divider brings the DC weight to the in-band weight,
        so no mismatch sample rails: every sample gives a ratio.
      - f0_ratio_mismatch: 30 of 30 samples give a figure,
-       10.13 to 10.84, 3 sigma bounds 9.91 to 10.90 (missed on the high
-       side); 6 samples still above 20 % match error (B4)
+       10.16 to 10.90, 3 sigma bounds 9.95 to 10.94 (missed on the high
+       side, and read 0.4 % high by the low range's 200 us step, design
+       note 47)
 
 6.4 Records of the compensated divider
 --------------------------------------

@@ -29,7 +29,7 @@ Transconductance Amplifiers", Technologies 2026, section 2.1).
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 39288a4 on
+The figures below come from the clean-clone CI run of commit a4b8d27 on
 2026-12-25 (`.ci/run`, which runs `signoff run` on both configurations),
 with the drawn MI-OTA's extracted netlist in every instance and the bias
 bank as its schematic ("extracted" below). "No value" means the run gave
@@ -38,18 +38,18 @@ none; the reason is on the pending list. The corners are tt (0.65 V,
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| f0, low range | 65 Hz to 135 Hz | 97.8 Hz | 103.0 Hz | 186.5 Hz (missed) |
-| f0, high range | 650 Hz to 1350 Hz | 1014 Hz | 983 Hz | 946 Hz (met) |
-| f0 ratio | 9.5 to 10.5 | 10.36 | 9.54 | 5.07 (missed) |
-| f0 ratio, 30 mismatch samples, 3 sigma | 9.2 to 10.8 | 30 samples from 10.13 to 10.84, 3 sigma 9.91 to 10.90 (missed) | | |
-| Q, low range | 0.601 to 0.813 | 0.703 | 0.691 | 0.543 (missed) |
-| Q, high range | 0.601 to 0.813 | 0.698 | 0.701 | 0.715 (met) |
-| Five responses against one ideal biquad, typical | 10 % at most | 7.47 % (met) | | |
-| Five responses, every corner | 15 % at most | 7.47 % | 11.47 % | 115.9 % (missed) |
+| f0, low range | 65 Hz to 135 Hz | 97.4 Hz | 102.5 Hz | 184.3 Hz (missed) |
+| f0, high range | 650 Hz to 1350 Hz | 1014 Hz | 982 Hz | 946 Hz (met) |
+| f0 ratio | 9.5 to 10.5 | 10.41 | 9.58 | 5.13 (missed) |
+| f0 ratio, 30 mismatch samples, 3 sigma | 9.2 to 10.8 | 30 samples from 10.16 to 10.90, 3 sigma 9.95 to 10.94 (missed) | | |
+| Q, low range | 0.601 to 0.813 | 0.701 | 0.698 | 0.541 (missed) |
+| Q, high range | 0.601 to 0.813 | 0.699 | 0.699 | 0.713 (met) |
+| Five responses against one ideal biquad, typical | 10 % at most | 7.48 % (met) | | |
+| Five responses, every corner | 15 % at most | 7.48 % | 8.43 % | 115.9 % (missed) |
 | Divider corner (out of reach, locked) | 0.1 Hz at most | 10.7 Hz | 0.37 Hz | 428 Hz |
 | THD at 100 mVpp, low range | 1 % at most | 0.33 % | 0.17 % | 1.22 % (missed) |
 | THD at 100 mVpp, high range | 1 % at most | 0.15 % | 0.30 % | 0.13 % (met) |
-| PSR, low range | 30 dB at least | 24.7 dB | 26.7 dB | -0.4 dB (missed) |
+| PSR, low range | 30 dB at least | 24.7 dB | 26.8 dB | -0.4 dB (missed) |
 | PSR, high range | 30 dB at least | 24.5 dB | -4.6 dB | 23.0 dB (missed) |
 | PSR, 10 mismatch samples each | 30 dB at least | 9.9 to 25.3 dB and 9.5 to 25.2 dB (missed) | | |
 | Dynamic range, low range | 40 dB at least | 35.0 dB | 35.1 dB | no value (missed) |
@@ -58,28 +58,29 @@ none; the reason is on the pending list. The corners are tt (0.65 V,
 | Follower and summer phase margin | 60° at least | 85.6° | 85.8° | no value (missed) |
 | Filter loop phase margin | 45° at least | 64.0° | 64.0° | no value (missed) |
 | Model f0 against the transistor filter | 5 % at most | not built | | |
-| DC over in-band weight of every input (own row) | 0.85 to 1.15 | 1.10 to 1.13 | 1.10 to 1.13 | 1.08 to 1.12 (met) |
-| Follower static gain error at ±50 mV (own row) | ±2 % | -1.70 % | -5.69 % (missed) | -29.8 % (missed) |
-| One MI-OTA's gm at 10 Iset over Iset (own row) | 9.5 to 10.5 | 9.57 | 9.47 (missed) | 18.5 (missed) |
+| DC over in-band weight of every input (own row) | 0.85 to 1.15 | 1.10 to 1.13 | 1.10 to 1.14 | 1.08 to 1.12 (met) |
+| Follower static gain error at ±50 mV (own row) | ±2 % | -1.70 % | -3.94 % (missed) | -29.8 % (missed) |
+| One MI-OTA's gm at 10 Iset over Iset (own row) | 9.5 to 10.5 | 9.57 | 9.46 (missed) | 18.5 (missed) |
 | LP DC offset, 10 samples at slow, 3 sigma (own row) | ±100 mV | | sample 7 no value, 9 from -158 to +189 mV (missed) | |
 | THD under mismatch, 10 samples at slow (own row) | 1 % at most | | worst 16.3 % (missed) | |
-| Q at typical, low range (own row) | 0.601 to 0.813 | 0.703 (met) | | |
+| Q at typical, low range (own row) | 0.601 to 0.813 | 0.701 (met) | | |
 
-The filter now meets its function rows (f0, ratio, Q, match, THD) at tt
-and slow in both ranges, and at fast in the high range. Each MI-OTA input's pseudo-resistor is a stack of three
-back-to-back lv PMOS pairs, each pair in an n-well of its own tied to its
-common drain, sized so that every input's weight on its bulk node is the
-same at DC as in band (1.08 to 1.13 of it at every corner). The bulk nodes
-therefore follow their inputs at every frequency and settle with time
-constants of 0.45 s at slow, 15 ms at tt and 0.4 ms at fast (divider
-testbench), where the single pseudo-resistor left them to the input pair's
-junctions (design notes 33 and 42). Every one of the 30 response mismatch
-samples and of the 10 + 10 supply samples now gives a figure. The fast
-corner's low range and most supply-rejection figures are set by the second
-fault of the corner runs, the NMOS copies leaving saturation (design
-review D6), which is the next revision of the cell. One MI-OTA at tt
-(ota testbench, extracted, same CI run) has 9.15 nS at Iset and 87.5 nS at
-10 Iset, with 1.11 mVrms of input noise from 1 Hz to 200 Hz.
+The filter meets its function rows (f0, ratio, Q, match, THD) at tt and
+slow in both ranges, and at fast in the high range. Each MI-OTA input's
+pseudo-resistor is a stack of three back-to-back lv PMOS pairs, each pair
+in an n-well of its own tied to its common drain, sized so that every
+input's weight on its bulk node is the same at DC as in band (1.08 to 1.14
+of it at every corner). The bulk nodes therefore follow their inputs at
+every frequency and settle with time constants of 0.45 s at slow, 15 ms at
+tt and 0.4 ms at fast (divider testbench), where the single pseudo-resistor
+left them to the input pair's junctions (design notes 33 and 42). Every one
+of the 30 response mismatch samples and of the 10 + 10 supply samples gives
+a figure. The fast corner's low range and most supply-rejection figures
+are set by the second fault of the corner runs, the NMOS copies leaving
+saturation (design review D6), which is the next revision of the cell.
+One MI-OTA at tt (ota testbench, extracted, same CI run) has 9.15 nS at
+Iset and 87.5 nS at 10 Iset, with 1.11 mVrms of input noise from 1 Hz to
+200 Hz.
 
 The drawn MI-OTA (layout/mi_ota.tcl, 166.9 µm by 92.2 µm) passes the kit's
 DRC and an LVS match in `signoff run signoff/mi_ota.toml`, whose row, the
@@ -87,12 +88,9 @@ input follower's phase margin at every corner in both ranges, is met:
 
 ![MI-OTA layout](doc/mi_ota_layout.png)
 
-That CI run took 38 minutes on 8 cores (SIGNOFF PASS for mi_ota, SIGNOFF
-OPEN for smiquad, 248 tests passed), against 90 to 107 minutes before the
-compensated divider. Its testbenches summed 266 CPU minutes, which misses
-the budget of 200 (design note 44, and the pending list); a second
-clean-clone CI run, of c17fcc8 with the same circuits and testbenches, took
-36 minutes and summed 249.
+That CI run took 25 minutes on 8 cores (SIGNOFF PASS for mi_ota, SIGNOFF
+OPEN for smiquad, 256 tests passed). Its testbenches summed 179.3 CPU
+minutes against the budget of 200 (design note 47).
 Extraction gives one device a finger, so each MI-OTA is 112 PSP devices,
 eight of them shorted dummies at the ends of the divider rows, and a
 layout with fewer, wider fingers does not serve, because the kit model's
