@@ -1314,3 +1314,128 @@ response tones over half the base period, which holds whole half cycles of
 the odd harmonics of 2 Hz that the tones are, moved the low range's match
 error at tt from 5.2 % to 19.4 %, because the cubic drift term takes up
 the lowest tones over so short a window.
+
+48. NMOS stack held at a drain reference
+========================================
+
+A trial MI-OTA keeps its NMOS diodes' and copies' drains at a reference
+vx of about 5.6 UT instead of at the diodes' gate voltage (design review,
+section 7). It is not part of this revision's cells (design review,
+section 7.5). Each attempt was run on one OTA with the ota testbench
+(schematic, 2026-12-25) at slow, tt and fast. Margins are the
+least drain-source voltage above 4 UT over the listed devices, low range
+then high range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Attempt
+     - Cell
+     - Result
+   * - Before
+     - diodes XM3, XM4 (W/L 1), copies under one-device boosters
+     - tt: -26.2 mV (XM6) and 46.1 mV; gm 9.30 and 90.50 nS, ratio 9.74;
+       supply rejection 8.5 dB and 29.2 dB
+   * - 1
+     - section 7.1 with N1 to N3: XM3 to XM6 at W/L 0.2 in 0.5 um fingers,
+       separate tails, booster mirrors of W/L 0.1, no compensation
+     - slow high -27.2 mV (the loop tails), fast low -103.1 mV (the
+       booster mirror needs a VGS below 0 V at ff 70 C); the d1 loop
+       rings near 38 kHz
+   * - 2
+     - wider loop pairs, booster mirrors of four 0.15/10 um in series
+     - every margin 9.8 mV or more; ratio 9.38, 9.03 and 9.21; the d1
+       loop's phase margin 16 degrees
+   * - 3
+     - 150 fF from d1 to g1 and from d2 to g2
+     - same margins; the d1 loop 64 to 80 degrees, the boosters 52 to 71;
+       about 125 NMOS fingers
+   * - 4 to 14
+     - lean variants (scratch log of the second cut): single fingers of
+       different width copied 1.44 to 1.82 times instead of 1.5, one-finger
+       sinks at Iset/32 sat on their leakage floor at ff 70 C, and a
+       narrow diode's share of a wide one moved by two times over the
+       corners
+     - kept: whole 1.5 um fingers, one Iset/4 tail a side shared by the
+       d1 loop and the booster, cross-gated stacks (section 7.3)
+   * - Trial cell
+     - 32 fingers
+     - slow 25.2 mV (XM6) and 19.2 mV (XMT1), tt 31.6 and 32.7 mV (XM6),
+       fast 16.4 mV (XMN5) and 37.8 mV (XM6); gm 10.37 and 97.22 nS,
+       10.10 and 91.15 nS, 9.63 and 88.03 nS; ratio 9.37, 9.02, 9.14;
+       supply rejection 9.4 to 9.9 dB and 28.1 to 29.3 dB
+
+The phase margins of the trial's loops, by double injection from each
+corner's settled state, are 67 to 81 degrees for the d1 loop and 64 to 82
+degrees for the boosters. The cell draws 65.64 nA at tt in the low range
+(65.62 nA before). On the drawn cell (single runs of 2026-12-25) the
+margins read 17.8 and 19.2 mV at slow, 31.5 and 32.7 mV at tt and 16.4
+and 37.8 mV at fast, the gm ratio 9.38, 8.86 and 9.12, and one OTA's
+supply rejection 5.5, 5.2 and 4.4 dB in the low range and 24.4, 23.8
+and 22.9 dB in the high range.
+
+The gm ratio is set by the input pair. With zero-volt sources on the
+pair's drains, the pair's own drain current scales by 9.58, 9.17 and 9.18
+at slow, tt and fast between 10 Hz (low range) and 100 Hz (high range).
+At tt the divider's corner lies near 10 Hz, so the low range's reading
+carries part of the DC weight, which the compensated divider sets about
+10 % above the in-band weight; the ratio at 300 Hz and 3 kHz is about 9.4
+at every corner. The cell of this revision reads 9.74 at tt (schematic) because its
+triode copies cost the low range about 6 % more gain than the high range.
+
+The power testbench stopped with 'timestep too small' in the well diode
+of wp1 at 3.2 ms to 3.7 ms into the supply ramp with the trial cell, where
+this revision's cell passes the same deck; with a 10 us step cap it read
+449.6 nW and 4.284 uW at tt (schematic), in 43 s to 54 s instead of 9 s.
+The same stop ended the trial's distortion runs at slow in its CI run
+(design review, section 7.5).
+
+49. Supply rejection of one MI-OTA by path
+==========================================
+
+One OTA's supply rejection was split by path at tt in the low range, from
+the ota testbench's settled state with the trial NMOS stack of note 48
+(schematic, 2026-12-25); the output mirror and the sources are the same in
+this revision's cell. A copy of the testbench's probe deck moved the cell's vdd
+connections to 13 sources at the same DC, each driven in turn; the parts
+summed to the whole within 0.001 % from 1 Hz to 10 kHz, and the copy
+read 9.557 dB like the testbench. The table gives the rejection that each
+path alone would leave, with a PMOS group's own wells counted with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Path
+     - 1 Hz
+     - 100 Hz
+     - 10 kHz
+   * - Output mirror XM10, XM9 and cascodes, with their wells
+     - 38.4 dB
+     - 37.3 dB
+     - 8.1 dB
+   * - Sources and tails on ib (XM13, XM7, XM8, XM19, XMT1, XMT2)
+     - 108.5 dB
+     - 94.9 dB
+     - 23.2 dB
+   * - Bias bank and vbg
+     - 153.8 dB
+     - 121.3 dB
+     - 45.4 dB
+   * - Whole cell
+     - 38.4 dB
+     - 37.3 dB
+     - 9.6 dB
+
+The testbench's figure is its worst point, at 10 kHz, and comes from the
+output mirror. Below about 100 Hz it is XM9 and XM9c's output conductance
+seen from vdd (about 1/(8 GOhm), as the model's gds and gm predict); above,
+a current like that of a 61 fF capacitor, because XM9c's gate, source and
+well all follow vdd and its drain is the output. Within 2 f0 the cell
+rejects 35.6 dB. Each source and tail on ib injects a common-mode current
+that another cancels, so those paths leave only 23 dB at 10 kHz together.
+The direct mend is a cascode XM9c (and XM10c with it) of less drain
+capacitance, such as 25/0.5 um in place of 50/1 um, which keeps its W/L
+and headroom; a 0.5 um cascode cost 2 dB in a follower before, so it
+needs the ota and follower testbenches. It was not built.

@@ -653,9 +653,11 @@ instance, unless the line names another run.
        (1 sigma) at fast.
      - fast-corner mismatch record of the response testbench (section 6.4)
    * - D6
-     - Left to the next revision of the NMOS stack.
-     - ota testbench prints the least drain-source margin (XM6 -26 mV at tt in the low
-       range, unchanged); rows
+     - Not mended in this revision. A trial stack with its drains at a
+       reference (section 7) met 4 UT everywhere but gave no value in
+       several runs at slow.
+     - ota testbench prints the least drain-source margin (XM6 -26 mV at tt
+       in the low range, unchanged); the trial's CI run (section 7.5); rows
        ota_gm_ratio, f0_low, q_low and thd_low at fast stay pending
    * - D7
      - Sized from the weight cell of the divider testbench, in circuit, at
@@ -680,7 +682,9 @@ instance, unless the line names another run.
    * - D10
      - The pseudo-resistors' wells were chosen from one OTA's rejection (8.1,
        8.0 and 8.5 dB at tt for VDD, VCM and wells of their own, design
-       note 42). The breakdown by path is left to the next revision with D6.
+       note 42). On the trial cell one OTA's rejection was broken down by
+       path (design note 49): the output mirror XM9, XM9c sets it; the
+       mend is not built.
      - ota testbench psr_ota figures; psr_low and psr_high stay pending
    * - D11
      - The compensated divider brings the DC weight to the in-band weight,
@@ -820,7 +824,7 @@ reviewer's hand estimates. The table lists the findings and what was done.
      - high
      - XM3 to XM6 go to W/L near 0.2 (diode voltage 63 mV at fast and
        Iset, about 267 mV at slow and 10 Iset).
-     - ota testbench at fast, gm_low_ns and the margin row
+     - trial's ota testbench at fast: gm 9.63 nS (schematic)
    * - N2
      - One narrow MD carries 0.41 to 0.65 of its design current at XM3's
        gate voltage, so the comparator unbalances and d1 sits 11 mV to
@@ -860,3 +864,173 @@ and MX's Early effect raises VX by about 4.5 mV), the diode loop's pair
 (W/L 10 leaves its tail 216 mV at slow and 10 Iset) and the cascodes
 (XM5c keeps 124 mV and XM6c 180 mV at slow and 10 Iset with x5 at VX, so
 the PMOS mirror need not be widened for 4 UT).
+
+7.3 The trial cell
+------------------
+
+The change was built and drawn as a trial, which is not part of the
+cells of this revision (section 7.5). Its first cut followed section 7.1
+with the fixes of N1 to N4 (design note 48) and met 4 UT on every listed
+device, but its 0.5 um fingers and four-device stacks gave about 125 NMOS
+fingers a cell, each an extracted device, against 18 before, which the
+testbench budget cannot carry. The trial cell has 32 fingers in these
+parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Part
+     - Trial cell
+   * - Drain reference
+     - XM19 (Iset/30) into the diode XMVB (1/10 um), the copy XMXS
+       (0.5/10 um) sinking from vx, and one follower finger XMX (10/1 um);
+       vx reads 129 mV at slow, 145 mV at tt and 155 mV at fast
+   * - Mirror inputs and copies
+     - XM3, XM4 two 1.5/10 um fingers (W/L 0.3), XM5, XM6 three, because
+       one-finger devices of different width do not scale with W at nA;
+       cascodes XM5c, XM6c 7.5/3 um
+   * - Drain regulation, one tail a side
+     - XMT1 (Iset/4) shared by three PMOS: XMC1 on d1 to ground, XMC1x on
+       vx into the diode XMD1 on g1, XMB6 on x6 into XMN6, which drives
+       the cascode gate g6. XMD1 and XMN6 are equal two-device stacks whose
+       lower device takes the other side's g2, so x6 settles at vx whatever
+       their share and the stacks pass no differential signal
+   * - Loop compensation
+     - XCC1, XCC2 (cap_cmim 10 x 10 um, 150 fF) from d1 to g1 and d2 to g2
+   * - Removed
+     - the one-device boosters XMa5, XMa6 and their sources XM16, XM16c,
+       XM17, XM17c
+   * - Margin row
+     - ota_vds_margin over XM1 to XM6, the cascodes, XM7c, XM8c, XM9c,
+       XMXS, the tails, XMC1x, XMC2x, XMB5, XMB6 and the stacks XMN5, XMN6
+
+The trial was drawn at 168.3 um by 117.0 um (the cell is 166.9 um by
+92.2 um) and extracted to 134 devices (112); DRC, LVS and the well-strap
+fault passed in signoff/mi_ota.toml.
+
+7.4 Review of the trial cell
+----------------------------
+
+The cell of section 7.3 was given, with the specification and the cell
+before it, to a second reviewer with no part in it, who read it and ran
+operating-point sweeps of a scratch copy of its core (both loops, both
+boosters, the stacks, XM3 to XM6 and the reference, with ideal pair
+currents and tails) at slow, tt and fast, one mismatch sweep and one
+start-up transient at slow. The table lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - N6
+     - The ota testbench's gm ratio reads 9.37, 9.02 and 9.14 at slow, tt
+       and fast (schematic), against 9.5; before the change tt read 9.57.
+     - high
+     - Not fixed. The copies carry the same share in both ranges within
+       0.4 % (reviewer's core). Split at the pair's drains, the input pair
+       alone scales by 9.58, 9.17 and 9.18 at 10 Hz and 100 Hz, and at tt
+       the low range's 10 Hz point sits on the divider's corner. This
+       revision's cell reads higher because its triode copies cost the low
+       range 6 % more gain than the high range (design note 48). The
+       trial's f0 ratio at tt reads 9.65 (schematic) and 9.67 (extracted).
+     - trial's CI run (section 7.5); row ota_gm_ratio stays pending
+   * - N7
+     - XM3 and XM6 went from 100 and 150 um2 to 30 and 45 um2, so one
+       copy pair's error rises from about 1.6 % to 3.0 % (1 sigma) at slow
+       and one OTA's input offset from the copies from about 33 mV to
+       62 mV (estimate); their flicker noise rises by 3.3 times.
+     - high
+     - Not fixed in the trial: larger copies of whole 1.5 um fingers
+       double or triple the extracted devices of the NMOS row, which the
+       testbench budget cannot carry. The trial's CI run gave LP offsets
+       for only 4 of its 10 samples at slow (-44 mV to +14 mV), too few to
+       measure the cost.
+     - trial's CI run (section 7.5)
+   * - N8
+     - At full signal each stack's current falls as I1 I2/(I1 + I2), so at
+       slow and x = 0.9 d1 falls to 55 mV and the copy ratio to 1.73
+       against 1.51, and at fast the off side floors at 4.4 nA.
+     - medium
+     - Not fixed. At 100 mVpp x is about 0.02; the large-signal records
+       (overdrive recovery, the model's limit) must show it.
+     - none yet (overdrive record not built)
+   * - N9
+     - XM3 and XM4 were missing from the margin list; at fast with
+       x = 0.5 XM4 keeps 4 mV.
+     - low
+     - Added to the trial's list.
+     - trial's margin row: 16.4 mV to 37.8 mV over the corners
+   * - N10
+     - The power testbench's 10 us step cap runs over the whole 40 ms.
+     - low
+     - Kept in the trial: the ramp stops in the well diode at 50 us, and
+       the run takes 43 s to 54 s against its 4-minute bound.
+     - trial's power testbench: 449.7 nW and 4.284 uW at tt
+
+The reviewer found the cross-gated loops sound at DC, under mismatch (a
+5 mV to 15 mV offset on one side's stacks moved d1 by 9 mV to 31 mV and
+latched nothing) and at start-up (every node at 0 V at slow, g1 at
+181.8 mV within 1 ms), and the reference insensitive to XMVB's leakage
+floor at fast (vx 155.3 mV against UT ln 201 = 156.8 mV).
+
+7.5 Sign-off run of the trial cell
+----------------------------------
+
+A clean-clone CI run of the trial (2026-12-25, drawn cell extracted in
+every instance, 26 minutes on 8 cores, 188.1 CPU minutes of testbench
+time) ended with SIGNOFF PASS for mi_ota and SIGNOFF FAIL for smiquad,
+because several runs gave no value where the cell of this revision gives
+one. The trial is therefore not part of this revision. The table compares
+the two on the figures that the trial's run gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (extracted)
+     - Cell of this revision (CI run of a4b8d27)
+     - Trial cell
+   * - Least margin above 4 UT (ota testbench)
+     - -84 mV at fast, low range (XM6)
+     - 16.4 mV at fast (XMN5), 17.8 mV at slow, 31.5 mV at tt
+   * - f0 low range, Q low range, match error at fast
+     - 184.3 Hz, 0.541, 115.9 %
+     - 118.7 Hz, 0.598, 37.5 %
+   * - f0 ratio at tt and fast
+     - 10.41 and 5.13
+     - 9.67 and 8.77
+   * - f0 ratio, mismatch samples at tt
+     - 30 of 30, sigma 0.164
+     - 27 of 30, sigma 0.48 (8.31 to 9.82)
+   * - Follower static gain error at tt, slow and fast
+     - -1.70 %, -3.94 %, -29.8 %
+     - -1.45 %, +0.10 %, -3.48 %
+   * - PSR at fast, low and high range
+     - -0.4 dB and 23.0 dB
+     - 19.3 dB and 25.1 dB
+   * - Summer and loop margins at fast
+     - no value
+     - 86.0 and 63.8 degrees
+   * - One OTA's gm ratio at slow, tt and fast
+     - 9.46, 9.57, 18.5
+     - 9.37, 8.86, 9.12
+   * - Runs that gave no value
+     - distortion sample 7 at slow
+     - response, supply, stability and dynamic_range at slow; divider at
+       fast; distortion at slow and 6 of its 10 samples; 3 response samples
+
+The failures at slow are in the settling plan: after 2.75 s the bulk
+records still moved 0.6 mV over their last half, the admittance of one bulk
+node read a negative capacitance, and its record fitted no single
+exponential. The distortion runs and three response samples stopped with
+'timestep too small' in the well diode of wp1 during the supply ramp, where
+the cell of this revision passes, and at fast the divider testbench's
+follower read a negative bulk capacitance. None of these was taken apart
+in this revision, so D6 stays open with the trial's figures as its
+evidence.
