@@ -1366,6 +1366,43 @@ then high range.
        10.10 and 91.15 nS, 9.63 and 88.03 nS; ratio 9.37, 9.02, 9.14;
        supply rejection 9.4 to 9.9 dB and 28.1 to 29.3 dB
 
+The trial cell replaced XM3 to XM6, XMa5, XMa6, XM16, XM16c, XM17 and
+XM17c of the cell with the devices below (junction areas left out); the
+rest of the cell was unchanged. It was drawn at 168.3 um by 117.0 um with
+the drain regulators and comparators in the PMOS mirror's row and a second
+NMOS row for the stacks, the reference and the two capacitors.
+
+.. code-block:: text
+
+   XMVB vb vb vss vss sg13_lv_nmos w=1u l=10u ng=1
+   XMXS vx vb vss vss sg13_lv_nmos w=0.5u l=10u ng=1
+   XMX vdd vb vx vss sg13_lv_nmos w=10u l=1u ng=1
+   XM3 d1 g1 vss vss sg13_lv_nmos w=3u l=10u ng=2
+   XM6 x6 g1 vss vss sg13_lv_nmos w=4.5u l=10u ng=3
+   XM6c out g6 x6 vss sg13_lv_nmos w=7.5u l=3u ng=1
+   XM4 d2 g2 vss vss sg13_lv_nmos w=3u l=10u ng=2
+   XM5 x5 g2 vss vss sg13_lv_nmos w=4.5u l=10u ng=3
+   XM5c d5 g5 x5 vss sg13_lv_nmos w=7.5u l=3u ng=1
+   XMC1 vss d1 c1 vdd sg13_lv_pmos w=8u l=10u ng=1
+   XMC1x g1 vx c1 vdd sg13_lv_pmos w=5u l=10u ng=1
+   XMB6 g6 x6 c1 vdd sg13_lv_pmos w=5u l=10u ng=1
+   XMD1a g1 g1 xd1 vss sg13_lv_nmos w=0.5u l=10u ng=1
+   XMD1b xd1 g2 vss vss sg13_lv_nmos w=0.5u l=10u ng=1
+   XMN6a g6 g1 xn6 vss sg13_lv_nmos w=0.5u l=10u ng=1
+   XMN6b xn6 g2 vss vss sg13_lv_nmos w=0.5u l=10u ng=1
+   XCC1 d1 g1 cap_cmim w=10u l=10u
+   XMC2 vss d2 c2 vdd sg13_lv_pmos w=8u l=10u ng=1
+   XMC2x g2 vx c2 vdd sg13_lv_pmos w=5u l=10u ng=1
+   XMB5 g5 x5 c2 vdd sg13_lv_pmos w=5u l=10u ng=1
+   XMD2a g2 g2 xd2 vss sg13_lv_nmos w=0.5u l=10u ng=1
+   XMD2b xd2 g1 vss vss sg13_lv_nmos w=0.5u l=10u ng=1
+   XMN5a g5 g2 xn5 vss sg13_lv_nmos w=0.5u l=10u ng=1
+   XMN5b xn5 g1 vss vss sg13_lv_nmos w=0.5u l=10u ng=1
+   XCC2 d2 g2 cap_cmim w=10u l=10u
+   XM19 vb ib vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1
+   XMT1 c1 ib vdd vdd sg13_lv_pmos w=4u l=8u ng=1
+   XMT2 c2 ib vdd vdd sg13_lv_pmos w=4u l=8u ng=1
+
 The phase margins of the trial's loops, by double injection from each
 corner's settled state, are 67 to 81 degrees for the d1 loop and 64 to 82
 degrees for the boosters. The cell draws 65.64 nA at tt in the low range
