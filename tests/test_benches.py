@@ -260,6 +260,14 @@ def fake_runs(folder, wp_record, tau_s):
     return run, made
 
 
+def patched_runs(run_folder, monkeypatch, wp_record, tau_s):
+    """bench.run replaced by fake_runs; returns the list of runs made."""
+    run, made = fake_runs(run_folder, wp_record, tau_s)
+    monkeypatch.setattr(bench, "run", run)
+    monkeypatch.setattr(bench, "largest_pair", lambda circuit, nodes: ("xgm r1p pair 1", 0.0))
+    return made
+
+
 def analyses_in(control):
     return "ac dec 10 1m 10k" in control
 
@@ -269,9 +277,7 @@ def admittances_in(control):
 
 
 def test_flat_record_makes_the_analyses_in_its_only_probe(run_folder, monkeypatch):
-    run, made = fake_runs(run_folder, lambda t: 0.3 + 0.1e-3 * np.exp(-t / 0.01), 1.0)
-    monkeypatch.setattr(bench, "run", run)
-    monkeypatch.setattr(bench, "largest_pair", lambda circuit, nodes: ("xgm r1p pair 1", 0.0))
+    made = patched_runs(run_folder, monkeypatch, lambda t: 0.3 + 0.1e-3 * np.exp(-t / 0.01), 1.0)
     bench.settle_band("supply", "low", ["* circuit"], AC_DECK)
     names = [name for name, _ in made]
     assert names == ["supply_low_powerup", "supply_low_settle1", "supply_low_probe1"]
@@ -281,9 +287,7 @@ def test_flat_record_makes_the_analyses_in_its_only_probe(run_folder, monkeypatc
 
 def test_moving_record_reads_admittances_then_makes_the_analyses(run_folder, monkeypatch):
     # 0.66 mV over the last half, 0.15 mV over the last fifth; the admittances give 10 ms
-    run, made = fake_runs(run_folder, lambda t: 0.3 - 4e-3 * np.exp(-t / 0.08), 0.01)
-    monkeypatch.setattr(bench, "run", run)
-    monkeypatch.setattr(bench, "largest_pair", lambda circuit, nodes: ("xgm r1p pair 1", 0.0))
+    made = patched_runs(run_folder, monkeypatch, lambda t: 0.3 - 4e-3 * np.exp(-t / 0.08), 0.01)
     bench.settle_band("supply", "low", ["* circuit"], AC_DECK)
     names = [name for name, _ in made]
     assert names == ["supply_low_powerup", "supply_low_settle1", "supply_low_settle2", "supply_low_probe2",
@@ -296,9 +300,7 @@ def test_moving_record_reads_admittances_then_makes_the_analyses(run_folder, mon
 
 def test_moving_record_with_a_long_time_constant_settles_further(run_folder, monkeypatch):
     # 0.8 s from the admittances: 2.75 s is short of five, so one extension of 4 s follows
-    run, made = fake_runs(run_folder, lambda t: 0.3 - 4e-3 * np.exp(-t / 0.08), 0.8)
-    monkeypatch.setattr(bench, "run", run)
-    monkeypatch.setattr(bench, "largest_pair", lambda circuit, nodes: ("xgm r1p pair 1", 0.0))
+    made = patched_runs(run_folder, monkeypatch, lambda t: 0.3 - 4e-3 * np.exp(-t / 0.08), 0.8)
     bench.settle_band("supply", "low", ["* circuit"], AC_DECK)
     names = [name for name, _ in made]
     assert names == ["supply_low_powerup", "supply_low_settle1", "supply_low_settle2", "supply_low_probe2",
@@ -309,9 +311,7 @@ def test_moving_record_with_a_long_time_constant_settles_further(run_folder, mon
 
 def test_state_that_still_drifts_makes_no_analyses(run_folder, monkeypatch):
     # 5.3 mV over the last fifth of every record, against 1 mV
-    run, made = fake_runs(run_folder, lambda t: 0.3 - 0.1 * np.exp(-t / 0.1), 0.01)
-    monkeypatch.setattr(bench, "run", run)
-    monkeypatch.setattr(bench, "largest_pair", lambda circuit, nodes: ("xgm r1p pair 1", 0.0))
+    made = patched_runs(run_folder, monkeypatch, lambda t: 0.3 - 0.1 * np.exp(-t / 0.1), 0.01)
     with pytest.raises(RuntimeError, match="still drift"):
         bench.settle_band("supply", "low", ["* circuit"], AC_DECK)
     assert not any(analyses_in(control) for _, control in made)
