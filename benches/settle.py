@@ -37,7 +37,8 @@ PWL = re.compile(r"\s+pwl\s*\([^)]*\)", re.I)
 # the ramp with 'timestep too small'. Settling then runs from that state
 # with constant sources at steps of at most 5 ms (below), for at least five
 # time constants of the slowest bulk node measured at the settled point. A
-# short first settling run is extended by five time constants from where it
+# short first settling run that still moves is extended once by a fixed
+# length, and after that by five measured time constants from where it
 # ended, at most five times, until the bulk nodes drift less than 1 mV over
 # the last fifth of the run.
 POWERUP = "tran 50u 20m 0 {cap} uic"
@@ -47,10 +48,9 @@ POWERUP_CAPS = ("50u", "20u", "10u")
 # The first run only has to reach a state whose time constants can be read.
 # With the compensated divider they run from 0.4 ms at fast to 0.45 s at
 # slow, so 0.25 s settles tt and fast outright (design notes 35 and 44). A
-# first run of 2.5 s, five time constants at slow, was tried: the stability
-# testbench's probe at slow then fell to gmin stepping on every operating
-# point, a minute each, where the probe after 0.25 s and one extension
-# took 3 s (design note 47).
+# first run of 2.5 s, five time constants at slow, was tried while the
+# probe's point still ran at a relative tolerance of 1e-4, and its probe
+# fell to gmin stepping on every operating point (design note 47).
 FIRST_SETTLING_S = 0.25
 # A first record that still moves is extended once by five of the slowest
 # time constant met at any corner (0.45 s at slow) before a probe reads the
