@@ -1306,9 +1306,9 @@ response samples gave an f0 ratio, and every row gives a value at slow.
 Two cuts were tried and taken back. A first settling run of 2.5 s, five
 time constants at slow, costs about what 0.25 s does, because a run takes
 1000 print steps whatever its length; but from its state the stability
-testbench's probe at slow fell to gmin stepping on every operating point,
-about a minute each, where the state after 0.25 s and one extension
-solved in 3 s. The two states lay 3.5 mV apart on the outputs and 2.8 mV
+testbench's probe at slow, then still at a relative tolerance of 1e-4,
+fell to gmin stepping on every operating point, about a minute each, where
+the state after 0.25 s and one extension solved in 3 s. The two states lay 3.5 mV apart on the outputs and 2.8 mV
 on the bulk nodes, both settled by the testbench's criteria. Reading the
 response tones over half the base period, which holds whole half cycles of
 the odd harmonics of 2 Hz that the tones are, moved the low range's match
