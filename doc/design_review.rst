@@ -1025,12 +1025,45 @@ the two on the figures that the trial's run gave.
      - response, supply, stability and dynamic_range at slow; divider at
        fast; distortion at slow and 6 of its 10 samples; 3 response samples
 
-The failures at slow are in the settling plan: after 2.75 s the bulk
-records still moved 0.6 mV over their last half, the admittance of one bulk
-node read a negative capacitance, and its record fitted no single
-exponential. The distortion runs and three response samples stopped with
-'timestep too small' in the well diode of wp1 during the supply ramp, where
-the cell of this revision passes, and at fast the divider testbench's
-follower read a negative bulk capacitance. None of these was taken apart
-in this revision, so D6 stays open with the trial's figures as its
-evidence.
+Each failure was then taken apart on a copy of the trial (runs outside
+the project, 2026-12-25). The table gives the cause that each run showed
+and the fix that the next revision of the stack needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Failure
+     - Cause, and the run that shows it
+     - Fix
+   * - Supply ramp stops in the well diode of wp1
+     - Below about 0.45 V of supply at slow the d1 loop cannot raise g1 far
+       enough for XM3 to sink the pair's current, so d1 rides up with vdd
+       (382 mV at 3.3 ms) and then falls by about 250 mV in 150 us; BP
+       follows at 453 V/s and drives wp1 through its input capacitors at
+       168 V/s. The distortion deck cut to 10 ms stops at 3.829 ms on the
+       drawn trial and passes with a 2 us step cap and on this revision's
+       cell.
+     - An 0.5/10 um NMOS diode from d1 and from d2 to vss passed the whole
+       deck (d1 peaked at 260 mV); its share of the pair's current at slow
+       is to be measured. 300 fF in XCC1 and XCC2 passed as well.
+   * - Settling at slow
+     - Solver wander at a relative tolerance of 1e-3: 20 s of settling from
+       the CI run's state moved LP 6.4 mV and wp3 0.8 mV at random, while
+       g1, d1, x6, vx and g6 held within 10 uV. This revision's cell
+       wanders too (wp1 0.86 mV over the last half), about a third as much.
+     - Judge settling on nodes that the solver resolves, or end the
+       settling with a short stretch at 1e-4.
+   * - f0 ratio spread under mismatch
+     - The smaller copies: the seven samples under 8.9 are those whose LP
+       settled more than 190 mV from VCM (correlation -0.83). Samples 24
+       and 11 with the copies' area back at 100 um2 read 9.50 and 9.73
+       instead of 8.31 and 8.61.
+     - The copies back at about 100 um2 (N7), drawn as series devices of
+       at most 10 um length.
+   * - Divider testbench at fast
+     - wn carries the follower's feedback, whose gain of about 70 with a
+       pole near 225 Hz reads as -22 pF; wp reads 523 fF (corner 407 Hz).
+     - Print wn's corner for review only, as the testbench already says.
+
+D6 stays open, with the trial's figures as its evidence.
