@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import measure  # noqa: E402
 from gen_tones import BASE_HZ, MULTIPLES  # noqa: E402  the tones that benches/tones.spi drives
-from measure import loop  # noqa: E402
+from measure import loop, stacks  # noqa: E402
 from measure.headroom import least_margin  # noqa: E402
 
 RANGES = {"low": 100.0, "high": 1000.0}
@@ -181,7 +181,6 @@ def operating_point(path):
     return {name: float(values[0]) for name, values in data.items()}
 
 
-WEIGHT_INPUTS = ("1p", "2p", "3p", "1n", "2n", "3n")
 WEIGHT_DC_HZ = 1e-4
 WEIGHT_BAND_HZ = 1e4
 
@@ -206,7 +205,7 @@ def divider(bands=RANGES):
         show(f"offset_{band}_mv", 1000 * (point["v(vi)"] - point["v(vinp)"]))
 
         # weight cell: each input driven alone, read on its own bulk node
-        for name in WEIGHT_INPUTS:
+        for name in stacks.INPUTS:
             f, data = measure.read_wrdata(folder() / f"divider_{band}_w{name}.txt", complex_data=True)
             bulk = "v(wp1)" if name.endswith("p") else "v(wn1)"
             dc, band_weight = measure.divider_weight(f, data[bulk] / data[f"v(a{name})"],

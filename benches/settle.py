@@ -299,11 +299,12 @@ def final(name, band, circuit, control, nodes, record, length=None):
     # Newton finds no point at slow unless the stacks' inner nodes are held
     # too; the time constants are read on the bulk nodes alone
     held = bulk + stack_nodes(nodes)
-    injections = [f"iinj{index} 0 {node} dc 0 ac 0" for index, node in enumerate(bulk)]
+    # each ac re-solves the operating point, 2 s to 5 s on the whole filter
+    probed = bulk if length is None else []
+    injections = [f"iinj{index} 0 {node} dc 0 ac 0" for index, node in enumerate(probed)]
     measuring = ["set wr_singlescale", "set wr_vecnames", "op", f"wrnodev {name}_op.ic",
                  f"wrdata {name}_bulk_op.txt " + " ".join(f"v({node})" for node in bulk)]
-    # each ac re-solves the operating point, 2 s to 5 s on the whole filter
-    for index, node in enumerate(bulk if length is None else []):
+    for index, node in enumerate(probed):
         measuring += [f"alter iinj{index} acmag=1",
                       f"ac lin 1 {TAU_HZ:g} {TAU_HZ:g}",
                       f"wrdata {name}_z{index}.txt v({node})",
