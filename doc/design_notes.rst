@@ -1476,3 +1476,13 @@ The direct mend is a cascode XM9c (and XM10c with it) of less drain
 capacitance, such as 25/0.5 um in place of 50/1 um, which keeps its W/L
 and headroom; a 0.5 um cascode cost 2 dB in a follower before, so it
 needs the ota and follower testbenches. It was not built.
+
+50. CI on a system Python
+=========================
+
+A clean-clone run of .ci/run with only the system's directories on PATH
+stopped in `make setup`, because Debian's Python 3.13 refuses pip outside a
+virtual environment (PEP 668). .ci/run now makes a venv in build/venv
+(installing python3-venv where it is missing) and puts it first on PATH, so
+that the testbenches' `python3` finds numpy and scipy there. The clean-clone
+runs of a4b8d27 and later passed this way.
