@@ -659,6 +659,10 @@ instance, unless the line names another run.
      - ota testbench prints the least drain-source margin (XM6 -26 mV at tt
        in the low range, unchanged); the trial's CI run (section 7.5); rows
        ota_gm_ratio, f0_low, q_low and thd_low at fast stay pending
+   * - D6, 70 C
+     - Runs outside the project: the low range fails at 70 C at every
+       process, the high range's match narrowly at ss, 0.6 V.
+     - No project run; pending list
    * - D7
      - Sized from the weight cell of the divider testbench, in circuit, at
        every corner, not from single devices.

@@ -4,9 +4,10 @@ Smiquad is a voltage-mode universal gm-C biquad hard macro for IHP SG13G2. One
 differential input drives five simultaneous outputs, low-pass (LP), high-pass
 (HP), band-pass (BP), band-stop (BS) and all-pass (AP), with a natural
 frequency of 100 Hz or 1 kHz set by the RANGE pin and a Q of 0.707. It runs
-from 0.6 V to 0.7 V between 0 °C and 70 °C on a few hundred nanowatts, for
-the low-rate pressure, inertial and biopotential channels of a sensor-hub
-chip.
+from 0.6 V to 0.7 V between 0 °C and 70 °C on a few hundred nanowatts (the
+low range does not yet meet its rows at the hot end; see the pending list),
+for the low-rate pressure, inertial and biopotential channels of a
+sensor-hub chip.
 
 Every transconductor is one three-input bulk-driven OTA cell (MI-OTA). Each
 input reaches the bulk of a weak-inversion PMOS pair through an equal
@@ -65,9 +66,14 @@ none; the reason is on the pending list. The corners are tt (0.65 V,
 | THD under mismatch, 10 samples at slow (own row) | 1 % at most | | worst 16.3 % (missed) | |
 | Q at typical, low range (own row) | 0.601 to 0.813 | 0.701 (met) | | |
 
-The filter meets its function rows (f0, ratio, Q, match, THD) at tt and
-slow in both ranges, and at fast in the high range. Each MI-OTA input's
-pseudo-resistor is a stack of three back-to-back lv PMOS pairs, each pair
+The filter meets its function rows (f0, ratio, Q, match, THD) at the tt
+corner (27 °C) and the slow corner (0 °C) in both ranges, and at the fast
+corner in the high range. At 70 °C the low range fails its function rows at
+every process, the f0 ratio fails at tt from 40 °C up, and the high range's
+match fails narrowly at ss with 0.6 V (runs outside the project, given
+without figures on the pending list; no project run covers tt or ss at
+70 °C).
+Each MI-OTA input's pseudo-resistor is a stack of three back-to-back lv PMOS pairs, each pair
 in an n-well of its own tied to its common drain, sized so that every
 input's weight on its bulk node is the same at DC as in band (1.08 to 1.14
 of it at every corner). The bulk nodes therefore follow their inputs at
