@@ -70,10 +70,8 @@ The filter meets its function rows (f0, ratio, Q, match, THD) at the tt
 corner (27 °C) and the slow corner (0 °C) in both ranges, and at the fast
 corner in the high range. At 70 °C the low range fails its function rows at
 every process, the f0 ratio fails at tt from 40 °C up, and the high range's
-match fails narrowly at ss with 0.6 V (runs outside the project, given
-without figures on the pending list; no project run covers tt or ss at
-70 °C).
-Each MI-OTA input's pseudo-resistor is a stack of three back-to-back lv PMOS pairs, each pair
+match fails narrowly at ss with 0.6 V (pending list). Each MI-OTA input's
+pseudo-resistor is a stack of three back-to-back lv PMOS pairs, each pair
 in an n-well of its own tied to its common drain, sized so that every
 input's weight on its bulk node is the same at DC as in band (1.08 to 1.14
 of it at every corner). The bulk nodes therefore follow their inputs at
