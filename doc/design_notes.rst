@@ -1486,3 +1486,25 @@ virtual environment (PEP 668). .ci/run now makes a venv in build/venv
 (installing python3-venv where it is missing) and puts it first on PATH, so
 that the testbenches' `python3` finds numpy and scipy there. The clean-clone
 runs of a4b8d27 and later passed this way.
+
+51. Testbench time over the budget on unchanged testbenches
+===========================================================
+
+Two clean-clone CI runs on 2026-12-26, of d78787f and 1f8508d, whose
+changes over 1b0ef5a touch documents only, summed 208.2 and 211.6 CPU
+minutes of testbench time against the budget of 200, in 28 and 29.2
+minutes on 8 cores. Every figure of both runs equals that of the runs of
+a4b8d27 and 1b0ef5a on 2026-12-25, which summed 179.3 and 169.9 CPU
+minutes. The response testbench took 5595 s and 6106 s over its 34 runs
+(distortion 2621 s and 2523 s, supply 1415 s and 1345 s, stability
+1389 s and 1297 s, dynamic_range 1176 s and 1129 s).
+
+Cause: not found. The decks and their figures are the same, so the
+spread of about 20 % most likely comes from how fast the machine ran
+them; neither the step counts nor the machine's load were compared. The
+budget as met on 2026-12-25 left no margin for such a spread. Not looked at: whether
+numpy's BLAS threads in the measurements, which no script limits, share
+the 8 cores with the eight ngspice runs.
+
+Fix: none made yet. The budget is unmet until the testbenches take less
+time or the spread is found and removed.

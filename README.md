@@ -94,7 +94,9 @@ input follower's phase margin at every corner in both ranges, is met:
 
 That CI run took 25 minutes on 8 cores (SIGNOFF PASS for mi_ota, SIGNOFF
 OPEN for smiquad, 256 tests passed). Its testbenches summed 179.3 CPU
-minutes against the budget of 200 (design note 47).
+minutes against the budget of 200 (design note 47); two later
+clean-clone runs of the same testbenches summed 208.2 and 211.6, over it
+(design note 51).
 Extraction gives one device a finger, so each MI-OTA is 112 PSP devices,
 eight of them shorted dummies at the ends of the divider rows, and a
 layout with fewer, wider fingers does not serve, because the kit model's
